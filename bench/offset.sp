@@ -1,0 +1,16 @@
+* offset: input-referred offset with the input at vcm, fast mode
+.include ../circuit/mash.spice
+.include drive.spice
+.param eco=0 period=100n
+
+* both inputs held at vcm through the source resistors
+vinp inp_s 0 {vcm}
+vinn inn_s 0 {vcm}
+
+.control
+save y1_0 y1_1 y2_0 y2_1 y2_2 y2_3
+tran 100n 19.09u 2.09u 2n
+linearize
+wrdata codes.txt y1_0 y1_1 y2_0 y2_1 y2_2 y2_3
+.endc
+.end

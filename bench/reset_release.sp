@@ -1,0 +1,26 @@
+* reset_release: the differential reset keeps the integrators' common mode
+.include ../circuit/mash.spice
+.include drive.spice
+.param eco=0 period=100n x=0.5 reset_at=4u
+
+vinp inp_s 0 {vcm+0.4*x}
+vinn inn_s 0 {vcm-0.4*x}
+
+* After the power-up the loop runs 20 cycles at 0.5 FS, is reset for two,
+* and runs on.
+.control
+save xdut.sp xdut.sn xdut.vcmi xdut.v1p xdut.v1n xdut.v2p xdut.v2n
+tran 0.5n 6u 0 0.5n
+let cm = abs((v(xdut.sp)+v(xdut.sn))/2 - v(xdut.vcmi))
+meas tran cm_peak max cm from=3.9u to=5u
+let cm_shift_mv = cm_peak*1e3
+print cm_shift_mv
+let v1 = v(xdut.v1p) - v(xdut.v1n)
+let v2 = v(xdut.v2p) - v(xdut.v2n)
+meas tran v1_end find v1 at=4.199u
+meas tran v2_end find v2 at=4.199u
+let v1_rest_mv = abs(v1_end)*1e3
+let v2_rest_mv = abs(v2_end)*1e3
+print v1_rest_mv v2_rest_mv
+.endc
+.end

@@ -1,0 +1,18 @@
+* sine: SNDR of a -6 dBFS coherent sine in fast mode
+.include ../circuit/mash.spice
+.include drive.spice
+.param eco=0 period=100n
+
+* 0.5 FS at bin 7 of 512 samples at 10 MHz
+.param frequency={7/(512*period)}
+vinp inp_s 0 sin({vcm} 0.2 {frequency} 0 0 0)
+vinn inn_s 0 sin({vcm} 0.2 {frequency} 0 0 180)
+
+* 545 rows: 544 recombined samples, 32 to settle and 512 for the spectrum
+.control
+save y1_0 y1_1 y2_0 y2_1 y2_2 y2_3
+tran 100n 56.49u 2.09u 2n
+linearize
+wrdata codes.txt y1_0 y1_1 y2_0 y2_1 y2_2 y2_3
+.endc
+.end

@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by working concrete cases
+through its loop equations and budgets, and a second time later by reading
+the plan and the specification. This table keeps what each review found, the
+fix, and the test or run that now covers it. Findings whose part is not built
+yet say so, and their rows stand in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With a three-level quantiser 2 the second stage runs away inside full
+       scale (an in-band sine between -2 and -1 dBFS, or DC inputs above
+       0.5 FS with 4% threshold spread), because its own pole sits at 1.977.
+     - serious
+     - Quantiser 2 has five levels from four comparators, and DAC 2 is two
+       three-level halves.
+     - Built in transistors and exercised by ``sine``, ``dcstep`` and the
+       0.9 FS sine of ``ota1_settle``. The model's amplitude and DC sweeps
+       with comparator offsets are not built yet.
+   * - R2
+     - The noise budget counted each feedback capacitor once, so the stretch
+       goal was missed by design.
+     - serious
+     - a2 = 3/2, C_fb = 4/3 C_s1, C_s1 = 1.8 pF.
+     - Not built yet: the model's noise estimate from ``.noise`` per branch.
+   * - R3
+     - The ratio equalities named C_x2, which moves nothing, instead of
+       C_dac2/C_I2 with C_s1/C_fb and C_v2/C_dac2.
+     - minor
+     - The equalities now read C_fb/C_s1 = C_I2/(d C_dac2),
+       C_v2/C_dac2 = d/a1, (C_I2 + C_h)/C_I2 = p.
+     - ``capratio`` prints every ratio with eight mismatch samples, and the
+       rows ``fb_trio_match``, ``fb_s1_match``, ``dac2_i2_match`` and
+       ``cap_ratio`` hold them. The extracted array and the model are not
+       built yet.
+   * - R4
+     - OTA2's phase-1 load (about 5.5 pF per side) was not budgeted.
+     - serious
+     - OTA2 is sized for that load and ends near OTA1's bias.
+     - ``ota2_settle`` measures the residual of v2 at the end of ph1 in the
+       whole circuit (row ``ota2_ph1_settling``).
+   * - R5
+     - LVT transmission gates do not conduct between about 0.74 and 0.96 V at
+       ss_cold and 1.62 V.
+     - serious
+     - Every switch that sees 0.5 to 1.3 V is a native ``nfet_03v3_nvt``.
+     - ``switch_ron`` at ss_cold (row ``switch_ron``), and ``gain`` at
+       ss_cold.
+   * - R6
+     - Offset and settling could not both hold, because the large input pair
+       was left out of the settling budget.
+     - serious
+     - a2 = 3/2 lowers the offset multiplier to 3.7, and the pair's
+       capacitance enters the feedback factor.
+     - ``offset`` with six mismatch samples, ``ota1_settling`` at ss_hot and
+       ss_cold.
+   * - R7
+     - OTA1 settling had no margin at the slow corners.
+     - serious
+     - gm budgeted at the worst corner, bias type chosen for it.
+     - ``ota1_settling`` at every corner; extraction once drawn.
+   * - R8
+     - A reset switch across each C_I destroys its common-mode charge.
+     - medium
+     - ``rst`` shorts the two input-side plates together and the two
+       output-side plates together.
+     - ``reset_release`` at ss_cold (rows ``reset_common_mode``,
+       ``reset_empties_v1``, ``reset_empties_v2``). The model's overload case
+       is not built yet.
+   * - R9
+     - The CI run did not fit its time.
+     - serious
+     - Gain and model agreement in fast mode only, 170-cycle DC levels, a
+       544-cycle sine with its own time limit.
+     - The CPU per whole-circuit cycle and CI's wall time, in the README.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - ``bias_start`` timed the current to 2% of its own final value, so a
+       reference stuck at zero current passed at once.
+     - serious
+     - The bench prints the whole run length unless the final current is
+       within a factor of two of its design value, in both modes, and it
+       repeats the check on a 1 ms ramp. Without its start-up devices the
+       reference stays dead on the 10 us ramp at tt, ss_hot and ss_cold.
+     - ``bias_start`` (rows ``bias_startup``, both modes).
+   * - S2
+     - No bench measured the match of the three feedback capacitors, which
+       the plan calls its most sensitive ratio.
+     - serious
+     - ``capratio`` measures every ratio of the sensitivity table with
+       mismatch, and own rows fail at the plan's matching budgets.
+     - ``capratio`` (rows ``fb_trio_match``, ``fb_s1_match``,
+       ``dac2_i2_match``). The extracted array and the model's use of these
+       values are not built yet.
+   * - S3
+     - Economy mode was never shown to convert on transistors.
+     - serious
+     - The economy run of ``power`` lasts 170 cycles with a 0.3 FS DC input,
+       and its reading is held within 0.3% FS of the input until the model
+       can stand in.
+     - ``power`` (row ``economy_conversion``). The comparison with the
+       model and the model's economy settling are not built yet.

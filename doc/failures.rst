@@ -1,0 +1,191 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix.
+Where a fix is still open, the row stands in ``signoff/pending`` as well.
+
+Bias
+----
+
+Core PMOS without headroom
+   A ``pfet_01v8`` core needed 1.15 V of Vsg at tt and 1.26 V at ss_cold
+   (5 uA, W/L = 8), too much at 1.62 V. Every bias PMOS is now
+   ``pfet_01v8_lvt``.
+
+Keeper device without a model at ss
+   An ``nfet_01v8`` of W = 0.42 and L = 20 stopped ngspice with "Pclm not
+   positive". Two devices of L = 10 in series replace it.
+
+vcmi from a supply divider out of range
+   The replica's source and sink currents differed, which added about 33 mV at
+   the tap, and the supply ratio took most of the window (0.591 V at ff_hot).
+   vcmi now comes from an LVT NMOS diode near its zero-temperature point
+   (0.461 to 0.550 V, no supply dependence).
+
+Core dead on the fast ramp
+   The uncascoded start-up sensor reported a running core while the cascode
+   gates still sat at vdd, and the start node rose with vdd through the
+   sensor's drain junction, so the latch powered up in the wrong state. The
+   sensor is now cascoded, and MiM capacitors on both latch nodes with an LVT
+   inverter PMOS set the power-up state.
+
+Slow start on the 1 ms ramp
+   iota1 moved 15 to 21 %/V with the supply because the NMOS mirror's drain
+   followed vdd, so it reached 2% of its final value 5 to 47 us late. An NMOS
+   cascode on the vcmi replica node, and a start device that pulls vbp low so
+   that the cascode can turn on, bring it to 2 to 4 %/V.
+
+Economy current too high at ff_hot
+   Switching only the cascodes left 8.64 uA instead of 7.5 uA, and LVT pass
+   PMOS leaked 0.3 uA. The gate and the cascode of every switched unit now
+   switch together through standard-threshold pass PMOS.
+
+Slow economy settling at ss_cold
+   Standard-threshold NMOS pass devices barely conducted at 0.83 V on the
+   switched gate line. They are LVT devices now.
+
+Start-up latch leakage
+   The latch inverter's LVT PMOS at L = 0.35 leaked 0.74 uA at ff_hot. L = 4
+   brings it to 1 nA.
+
+Lost vector in the start-up bench
+   Vectors made before the second transient of ``bias_start`` are gone after
+   ``reset``, so the design current was undefined. It is computed again after
+   the second run.
+
+OTAs
+----
+
+Input pair without headroom
+   ``pfet_01v8`` has |Vth| of about 1.0 V at tt and 1.1 to 1.17 V at ss_cold
+   for L >= 0.5 um, so the tail had no room at vcmi = 0.6 V. Both OTAs use an
+   LVT pair. LVT mismatch is 10.9 mV.um, so OTA1's pair needs 1200 um^2 for
+   sigma(Vos) = 0.44 mV and has about 3.3 pF of input capacitance, not the
+   1 pF of the plan. Its feedback factor is 0.48 rather than 0.6.
+
+Output collapse at ss_cold
+   With standard PMOS cascodes the cascode bias fell to 0.1 to 0.3 V, the top
+   sources went into triode and the outputs fell to 0.18 V. The PMOS cascodes
+   and their bias diode are LVT devices.
+
+Mirror ratios 15 to 20% low
+   Diode channel-length modulation and narrow branches against wide
+   references made the sinks outrun the top sources and half the tail, and the
+   CMFB ran to the rail at ss_cold. The top-bias diode is cascoded, the
+   reference fingers are 2.5 um wide, the tail has L = 3, and only part of each
+   sink is under CMFB control.
+
+First-cut gain of 54 to 58 dB
+   The top sources sat near triode and the LVT cascodes had L = 0.5. L = 1
+   cascodes and more voltage across the top sources give 64 to 71 dB.
+
+OTA1 settling of 51 ns at ss_hot
+   The tail went to 314 uA, the top sources to 158 uA, the CMFB sensing
+   capacitors from 0.4 to 0.2 pF, and the bias branches down to 2.5 uA to stay
+   within 1.2 mW: 42.5 ns in a scratch fixture.
+
+Pair wider than the model bins
+   A single ``pfet`` instance wider than about 1000 um has no model ("could
+   not find a valid modelname"). OTA1's pair is one instance of W = 1000,
+   nf = 50, and OTA2's wide top sources are split into two instances.
+
+OTA2 missed settling and gain at 0.9 mW
+   At its first budget OTA2 settled in 67.6 ns in ph1 and 98.9 ns in ph2 at
+   ss_hot, with 55.7 to 63.7 dB of gain. With a feedback factor of 0.1 in ph2 a
+   gain of 60 dB leaves about 1% of static error, which moves the stage-2 pole
+   and costs about 5 dB of SQNR. Its budget was raised (the total stays within
+   the power limits) and native gain boosters were added on the NMOS cascodes:
+   43.5 ns in ph2 at ss_hot and at least 66 dB everywhere.
+
+OTA2 boosters in economy mode
+   The native booster sets the folding node at its own Vgs, which falls with
+   the quartered current, so at ff_hot in economy mode the node sat at 0.1 V,
+   the CMFB devices left saturation and the common-mode loop had no gain. The
+   AC bench still printed a phase margin of 269.8 deg. The boosters now take
+   their current from a resistor reference, the same in both modes, which
+   holds the folding nodes at 0.29 to 0.32 V everywhere, and both AC benches
+   print the low-frequency loop gains beside the margins.
+
+OTA2 phase-1 settling of 41 to 45 ns
+   While the pair slewed, the folding node rose to 1.1 V and the booster pulled
+   the cascode gate to 0.04 V, from which it recovered slowly. Clamp followers
+   on the booster outputs and a 136 uA output branch give 27 ns at ss_hot and
+   31 ns at ss_cold. The first clamp conducted in normal operation at ff_hot
+   and cut the gain to 66.8 dB; a lower clamp level restored 72.4 dB.
+
+CMFB control switches leak at 125 C
+   The native switches on the CMFB control side leak at 125 C and form a kHz
+   high-pass with the sensing capacitors, so the common-mode loop gain at
+   10 Hz fell to -0.6 dB (OTA1) and 4.3 dB (OTA2) at ff_hot. They are
+   thin-oxide devices now (LVT in OTA1, whose control node sits near 0.9 V,
+   where a standard-threshold switch barely conducts at ss_cold).
+
+CMFB reference off by up to 65 mV
+   In the switched-capacitor loop the output common mode settles at vcm plus
+   the difference between the control voltage it needs and the reference
+   vbr. A fixed diode for vbr left it 50 mV high at ff_hot and 60 mV low at
+   ss_cold. vbr now comes from a cascoded 1/40 copy of the folding node, and a
+   ph2-clocked dummy takes the control switches' charge. The output common
+   mode lands within 11 mV of 0.9 V in every start-up run.
+
+OTA1 offset at the limit
+   With 80 mismatch samples instead of 20, sigma(Vos) of OTA1 is 0.513 mV
+   against the 0.5 mV budget (0.536 mV before the CMFB rework). It is left
+   open: meeting it needs a larger input pair, whose capacitance costs
+   settling. The whole-circuit offset row is the figure that counts.
+
+Comparator and clock generator
+------------------------------
+
+Comparator memory
+   With the NAND SR latch wired straight to the StrongARM outputs the load
+   depended on the held decision, and every +-2 mV decision repeated the last
+   one. Inverters between the StrongARM and a NOR SR latch bring the memory
+   to 0.05 mV.
+
+Comparator offset
+   A 16/0.5 input pair gave sigma 2.0 mV, at the limit. A 28/0.5 pair gives
+   1.44 mV.
+
+Comparator at low common mode
+   At ss_cold with an input common mode of 0.75 V the decision takes 2.7 ns,
+   because the pair runs below threshold. The adders reset the inputs to vcm
+   (0.9 V), where it takes 1.0 ns, but kickback pulls the common mode down by
+   about 0.1 V during the decision. Not changed; the DAC windows start at
+   least 2 ns after the strobes.
+
+DAC windows outlasted ph2
+   dac1 and dac2 ended on the same tap as ph2 and were still high after ph2
+   fell. They now end one tap earlier.
+
+Gaps and phase lengths at the corners
+   The table's 1 ns and 2 ns spacing left 1.31 ns between ph1d and ph2 at tt,
+   heading under 1.1 ns at ff_hot, and phase 1 was 36.2 ns at ss_hot because
+   the RC cells' rising delay grows 1.34 times there. The ph2 delay cell was
+   lengthened (ph2 starts 3.2 ns after clk falls at tt) and two cells
+   shortened (phase 1 is 37.1 ns at ss_hot).
+
+Whole circuit
+-------------
+
+Output common mode at the rail after the operating point
+   The switched-capacitor CMFB has no DC path, so ngspice's operating point
+   leaves both OTA output common modes near 1.7 V. They converge in about 15
+   cycles, and on the way the first summing nodes fell to -0.2 V, because the
+   common-mode step couples through C_I1. Every whole-circuit bench now holds
+   ``rst`` for 20 cycles at power-up and starts its record after it.
+
+CPU per cycle
+   The first whole-circuit run took 8.2 s of CPU per 100 ns cycle at tt, three
+   times the plan's estimate, with 5 to 7 Newton iterations per time point.
+   The clock generator alone took 40% of it. A 2 ns step limit instead of
+   0.5 ns saves 20% with the same codes up to the point where the chaotic loop
+   diverges numerically.
+
+Measurement code
+----------------
+
+nan read as a zero code
+   The code reader took any string that Tcl reads as a double, so a ``nan``
+   level gave a 0 bit and passed silently. It now accepts finite numbers only
+   (test ``codes-4``).
