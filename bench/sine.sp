@@ -14,5 +14,6 @@ save y1_0 y1_1 y2_0 y2_1 y2_2 y2_3
 tran 100n 56.49u 2.09u 2n
 linearize
 wrdata codes.txt y1_0 y1_1 y2_0 y2_1 y2_2 y2_3
+rusage all
 .endc
 .end

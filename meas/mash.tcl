@@ -11,24 +11,32 @@ namespace eval mash {
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
-# Codes as ngspice's wrdata writes them: a time column before every vector.
-# Each row gives the six comparator outputs y1_0 y1_1 y2_0 y2_1 y2_2 y2_3.
-# A level between 20% and 80% of vdd is an undecided code, and fails.
-proc mash::read_codes {path vdd} {
+# Lines of a measurement file with their numbers, blank lines left out
+proc mash::numbered_lines {path what} {
     if {![file exists $path]} {
-        error "no code file $path"
+        error "no $what file $path"
     }
     set handle [open $path]
     set text [read $handle]
     close $handle
 
-    set rows {}
+    set lines {}
     set number 0
     foreach line [split $text \n] {
         incr number
-        if {[string trim $line] eq ""} {
-            continue
+        if {[string trim $line] ne ""} {
+            lappend lines $number $line
         }
+    }
+    return $lines
+}
+
+# Codes as ngspice's wrdata writes them: a time column before every vector.
+# Each row gives the six comparator outputs y1_0 y1_1 y2_0 y2_1 y2_2 y2_3.
+# A level between 20% and 80% of vdd is an undecided code, and fails.
+proc mash::read_codes {path vdd} {
+    set rows {}
+    foreach {number line} [mash::numbered_lines $path code] {
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] != 12} {
             error "$path line $number: expected 12 columns, found [llength $fields]"
@@ -191,20 +199,8 @@ proc mash::sndr_db {samples signal band} {
 
 # Waveforms as wrdata writes them: time, value, time, value ...
 proc mash::read_waves {path columns} {
-    if {![file exists $path]} {
-        error "no waveform file $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-
     set waves [lrepeat [expr {$columns + 1}] {}]
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {[string trim $line] eq ""} {
-            continue
-        }
+    foreach {number line} [mash::numbered_lines $path waveform] {
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] != 2 * $columns} {
             error "$path line $number: expected [expr {2 * $columns}] columns, found [llength $fields]"
@@ -306,20 +302,8 @@ proc mash::settle_time {times values start end tolerance} {
 
 # Capacitances as "name value" lines; every name once, every value positive
 proc mash::read_caps {path} {
-    if {![file exists $path]} {
-        error "no capacitance file $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-
     set caps {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {[string trim $line] eq ""} {
-            continue
-        }
+    foreach {number line} [mash::numbered_lines $path capacitance] {
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] != 2 || ![regexp $mash::number [lindex $fields 1]] || [lindex $fields 1] <= 0} {
             error "$path line $number: '$line' is not a name and a positive capacitance"

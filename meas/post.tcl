@@ -15,13 +15,22 @@ proc codes {name} {
     return [mash::read_codes [file join $folder $name] [environment SIGNOFF_VDD]]
 }
 
-# The first 25 clock periods hold the power-up reset and its settling
-proc skip_time {windows} {
-    if {[llength $windows] < 27} {
-        error "only [llength $windows] clock windows in the record"
+# Waveform and clock of settle.txt, and the clock's high windows after the
+# first 25 periods, which hold the power-up reset and its settling
+proc settle_record {} {
+    lassign [mash::read_waves [file join [environment SIGNOFF_DIR] settle.txt] 2] times values clock
+    set all [mash::windows $times $clock [expr {[environment SIGNOFF_VDD] / 2.0}]]
+    if {[llength $all] < 27} {
+        error "only [llength $all] clock windows in the record"
     }
-    set period [expr {[lindex $windows 1 0] - [lindex $windows 0 0]}]
-    return [expr {25 * $period}]
+    set skip [expr {25 * ([lindex $all 1 0] - [lindex $all 0 0])}]
+    set windows {}
+    foreach window $all {
+        if {[lindex $window 0] >= $skip} {
+            lappend windows $window
+        }
+    }
+    return [list $times $values $windows]
 }
 
 proc figure {name value} {
@@ -59,16 +68,10 @@ switch -- $bench {
     }
     ota1_settle {
         # the ph2 window with the largest step of v1, after the reset cycles
-        lassign [mash::read_waves [file join [environment SIGNOFF_DIR] settle.txt] 2] times v1 clock
-        set threshold [expr {[environment SIGNOFF_VDD] / 2.0}]
+        lassign [settle_record] times v1 windows
         set largest ""
-        set all [mash::windows $times $clock $threshold]
-        set skip [skip_time $all]
-        foreach window $all {
+        foreach window $windows {
             lassign $window rise fall
-            if {$rise < $skip} {
-                continue
-            }
             set end [expr {$fall - 0.2e-9}]
             set step [expr {[mash::value_at $times $v1 $end] - [mash::value_at $times $v1 $rise]}]
             if {$largest eq "" || abs($step) > abs([lindex $largest 2])} {
@@ -84,17 +87,11 @@ switch -- $bench {
     }
     ota2_settle {
         # every ph1 window: how far v2 ends from the value it held before the load
-        lassign [mash::read_waves [file join [environment SIGNOFF_DIR] settle.txt] 2] times v2 clock
-        set threshold [expr {[environment SIGNOFF_VDD] / 2.0}]
+        lassign [settle_record] times v2 clock_windows
         set windows {}
         set scale 0.0
-        set all [mash::windows $times $clock $threshold]
-        set skip [skip_time $all]
-        foreach window $all {
+        foreach window $clock_windows {
             lassign $window rise fall
-            if {$rise < $skip} {
-                continue
-            }
             set held [mash::value_at $times $v2 [expr {$rise - 0.3e-9}]]
             set scale [expr {max($scale, abs($held))}]
             lappend windows [list $rise [expr {$fall - 0.2e-9}] $held]

@@ -1,0 +1,147 @@
+# Tests of the bench post-processing, on records with known answers
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+set post [file join $root meas post.tcl]
+
+# A folder that stands in for a bench run
+proc run_folder {} {
+    set folder [file join [tcltest::temporaryDirectory] run[clock clicks]]
+    file mkdir $folder
+    return $folder
+}
+
+proc post_run {folder bench} {
+    global post
+    set ::env(SIGNOFF_DIR) $folder
+    set ::env(SIGNOFF_VDD) 1.8
+    return [exec [info nameofexecutable] $post $bench 2>@1]
+}
+
+proc figure_of {output name} {
+    if {![regexp "$name = (\\S+)" $output -> value]} {
+        error "no $name in: $output"
+    }
+    return $value
+}
+
+# Code rows of a first-order modulator of a DC level in y1, y2 held at 0
+proc write_codes {path level count} {
+    set handle [open $path w]
+    set state 0.0
+    for {set n 0} {$n < $count} {incr n} {
+        if {$state >= 0.5} {
+            set bits {1 1}
+            set y 1
+        } elseif {$state >= -0.5} {
+            set bits {1 0}
+            set y 0
+        } else {
+            set bits {0 0}
+            set y -1
+        }
+        set state [expr {$state + $level - $y}]
+        set row {}
+        foreach bit [concat $bits {1 1 0 0}] {
+            lappend row [expr {$n * 1e-7}] [expr {$bit * 1.8}]
+        }
+        puts $handle [join $row " "]
+    }
+    close $handle
+}
+
+# Levels that repeat within 16 samples read exactly through the sinc3.
+test post-1 {dcstep reads a known gain error} -body {
+    set folder [run_folder]
+    write_codes [file join $folder codes_low.txt] -0.5 171
+    write_codes [file join $folder codes_high.txt] 0.5625 171
+    format %.4f [figure_of [post_run $folder dcstep] gain_error_pct]
+} -cleanup {file delete -force $folder} -result 6.2500
+
+test post-2 {dcstep fails without its second record} -body {
+    set folder [run_folder]
+    write_codes [file join $folder codes_low.txt] -0.5 171
+    post_run $folder dcstep
+} -cleanup {file delete -force $folder} -returnCodes error -match glob -result {*no code file*codes_high.txt*}
+
+test post-3 {offset reads a known level in millivolts} -body {
+    set folder [run_folder]
+    write_codes [file join $folder codes.txt] -0.0625 171
+    format %.3f [figure_of [post_run $folder offset] offset_mv]
+} -cleanup {file delete -force $folder} -result -50.000
+
+# settle.txt: 30 periods of 100 ns; the clock is high from 52 to 108 ns of
+# each period, and the waveform moves to a new level with tau = 5 ns at each
+# rise. The largest step falls after the first 25 periods.
+proc write_settle {path tau} {
+    set handle [open $path w]
+    set level 0.0
+    set previous 0.0
+    set start 0.0
+    for {set i 0} {$i <= 30000} {incr i} {
+        set time [expr {$i * 1e-10}]
+        set phase [expr {$i % 1000}]
+        set period [expr {$i / 1000}]
+        if {$phase == 520} {
+            set previous [expr {$level}]
+            set level [expr {$period == 27 ? 0.4 : 0.1 * (($period % 2) ? 1 : -1)}]
+            set start $time
+        }
+        set clock [expr {($phase >= 520 && $phase < 1080) || $phase < 80 ? 1.8 : 0.0}]
+        set value [expr {$level + ($previous - $level) * exp(-($time - $start) / $tau)}]
+        puts $handle [format "%.10e %.9e %.10e %.3f" $time $value $time $clock]
+    }
+    close $handle
+}
+
+test post-4 {ota1_settle finds the largest step and its 0.1% time} -body {
+    set folder [run_folder]
+    write_settle [file join $folder settle.txt] 5e-9
+    set output [post_run $folder ota1_settle]
+    list [format %.0f [figure_of $output step_mv]] [expr {abs([figure_of $output settle_ns] - 5 * log(1000)) < 0.2}]
+} -cleanup {file delete -force $folder} -result {500 1}
+
+test post-5 {a waveform with twice the time constant settles twice as late} -body {
+    set folder [run_folder]
+    write_settle [file join $folder settle.txt] 2.5e-9
+    set short [figure_of [post_run $folder ota1_settle] settle_ns]
+    write_settle [file join $folder settle.txt] 5e-9
+    set long [figure_of [post_run $folder ota1_settle] settle_ns]
+    expr {abs($long / $short - 2.0) < 0.05}
+} -cleanup {file delete -force $folder} -result 1
+
+test post-6 {an unknown bench fails} -body {
+    set folder [run_folder]
+    post_run $folder nosuchbench
+} -cleanup {file delete -force $folder} -returnCodes error -match glob -result {*usage*}
+
+test post-7 {capratio of exact units} -body {
+    set folder [run_folder]
+    set handle [open [file join $folder caps.txt] w]
+    foreach {name units} {s1 18 fbp 24 fbe 24 fbo 24 i1 90 x2 3.3 v2 16.5 da 6.6 db 6.6 h 4.3 i2 4.4} {
+        foreach side {p n} {
+            puts $handle "$name$side [expr {$units * 0.1}]"
+        }
+    }
+    close $handle
+    set output [post_run $folder capratio]
+    list [format %.4f [figure_of $output ratio_error_pct]] [format %.4f [figure_of $output fb_trio_error_pct]] [expr {abs([figure_of $output dac2_i2_error_pct]) < 1e-9}]
+} -cleanup {file delete -force $folder} -result {0.0138 0.0000 1}
+
+test post-8 {capratio picks the worse side of the feedback trio} -body {
+    set folder [run_folder]
+    set handle [open [file join $folder caps.txt] w]
+    foreach {name units} {s1 18 fbp 24 fbe 24 fbo 24 i1 90 x2 3.3 v2 16.5 da 6.6 db 6.6 h 4.3 i2 4.4} {
+        foreach side {p n} {
+            set value [expr {$units * 0.1}]
+            if {$name eq "fbo" && $side eq "n"} {
+                set value [expr {$value * 1.001}]
+            }
+            puts $handle "$name$side $value"
+        }
+    }
+    close $handle
+    format %.4f [figure_of [post_run $folder capratio] fb_trio_error_pct]
+} -cleanup {file delete -force $folder} -result -0.0999
+
+cleanupTests
