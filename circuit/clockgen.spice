@@ -19,9 +19,12 @@ xds2 td1n c0 c0 stb2 ts2n vdd vss clockgen_delay2 length=144 cw=2 wn=3 wp=7.5 $ 
 xdd2 ts2n td dac2 td2n vdd vss clockgen_delay length=122 cw=2 wn=2 wp=5 $ dac2 2.5 ns after stb2, 0.14 pF
 
 * after clk rises
-xdd c0n c0n td tdn vdd vss clockgen_delay length=146 cw=4 wn=1 wp=2.5 $ DAC windows end 6.5 ns after clk
-xde tdn c0n te ten vdd vss clockgen_delay length=72 cw=2 wn=1 wp=2.5 $ ph2 ends 8 ns after clk
-xdp ten ta tp tpn vdd vss clockgen_delay length=110 cw=2 wn=3 wp=7.5 $ ph1 starts 10 ns after clk
+* The DAC windows end after ph2, so that the DAC switches open only once the
+* top plates have left the summing nodes; opened first, their level-dependent
+* charge went into the integrators as a DAC gain error of about 0.5%.
+xde c0n c0n te ten vdd vss clockgen_delay length=175 cw=4 wn=1 wp=2.5 $ ph2 ends 7.5 ns after clk
+xdd ten c0n td tdn vdd vss clockgen_delay length=100 cw=1 wn=1 wp=2.5 $ DAC windows end 0.9 ns after ph2 at tt, 0.3 ns at ff_hot
+xdp tdn ta tp tpn vdd vss clockgen_delay length=55 cw=2 wn=3 wp=7.5 $ ph1 starts 10 ns after clk
 
 * ph1, ph1d and ph2
 xg1 tp c0 ph1b vdd vss clockgen_nand2 wn=6 wp=6 $ also drives the big inverter

@@ -168,6 +168,16 @@ Gaps and phase lengths at the corners
 Whole circuit
 -------------
 
+Gain error of -0.54% from the DAC switches
+   The first whole-circuit DC step at tt read -0.49731 and +0.49731 FS, a
+   gain error of -0.54%. The DAC windows ended 0.5 ns before ph2, so the DAC
+   switches opened while C_s1's top plate still sat on the summing node, and
+   their channel charge, which depends on the level (PMOS to vrefp, NMOS to
+   vrefn), went into C_I1 as a DAC scale error. A stage-1 run with forced codes
+   showed the DAC charge 0.605% above the input charge. The windows now end
+   0.3 ns (ff_hot) to 1.6 ns (ss_hot) after ph2 and at least 0.97 ns before
+   ph1d; the same run gives -0.008%.
+
 Output common mode at the rail after the operating point
    The switched-capacitor CMFB has no DC path, so ngspice's operating point
    leaves both OTA output common modes near 1.7 V. They converge in about 15

@@ -67,7 +67,9 @@ The clock generator derives every phase from `clk` through a delay line.
 | about 55 to 56 ns | dac1: DAC-1 switches close |
 | about 58 to 59 ns | stb2: quantiser 2 decides |
 | about 61 ns | dac2: DAC-2 switches close |
-| about 108 ns | ph2, dac1 and dac2 end |
+| about 107 ns | ph2 ends: top plates leave the summing nodes |
+| about 108 ns | dac1 and dac2 end, so the DAC switches open last |
+| about 110 ns | ph1 and ph1d start again |
 
 C_fbe samples v2 in even cycles and gives it in the ph2 of the next cycle,
 C_fbo the same in odd cycles. The even/odd state for ph2 is captured when
