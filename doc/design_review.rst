@@ -124,3 +124,63 @@ Second review
        can stand in.
      - ``power`` (row ``economy_conversion``). The comparison with the
        model and the model's economy settling are not built yet.
+
+Found while building
+--------------------
+
+These faults of the plan came out of the first transistor runs. The plan is
+not changed by them; the circuit is built as described here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The timing table ends the DAC windows with ph2. Opening the DAC
+       switches while C_s1's top plate is still on the summing node puts
+       their level-dependent channel charge into C_I1: -0.54% of gain at tt.
+     - serious
+     - The DAC windows end 0.3 to 1.6 ns after ph2 and at least 0.97 ns
+       before ph1d.
+     - ``gain`` at every corner (-0.003 to -0.027%).
+   * - B2
+     - The input pair of OTA1 needs LVT devices for headroom at ss_cold, and
+       their mismatch (10.9 mV.um) makes the pair about 3.3 pF, not 1 pF, so
+       the feedback factor is 0.48, and the largest step settles in 50.5 ns
+       at ss_cold.
+     - serious
+     - Open: more OTA1 current within the power limit and an earlier DAC-1
+       window.
+     - ``ota1_settling`` (pending).
+   * - B3
+     - OTA2's budget of 0.9 mW gives 99 ns of ph2 settling at a feedback
+       factor of 0.1 and 56 to 64 dB of gain, which moves the stage-2 pole.
+     - serious
+     - OTA2 takes 1.68 mW with gain boosting; the total is 3.43 mW.
+     - ``ota2_ph1_settling``, ``power_fast``, ``power_economy``.
+   * - B4
+     - A switched-capacitor CMFB has no DC path, so the operating point
+       leaves the outputs near a rail, and the first summing nodes fell to
+       -0.2 V while the common mode converged.
+     - medium
+     - Every whole-circuit bench holds ``rst`` for 20 cycles at power-up.
+     - All whole-circuit benches.
+   * - B5
+     - At ngspice's default reltol of 1e-3 each cycle leaves about 0.5 mV rms
+       on v1, about 4 mV rms at the input, which alone would cost the sine
+       row its margin.
+     - serious
+     - reltol = 3e-4 and trtol = 12 for every simulation (0.05 mV).
+     - A stage-1 run with forced codes against reltol = 1e-4.
+   * - B6
+     - A whole-circuit cycle costs 8.7 s of CPU at tt, not 2 to 3 s, so the
+       sign-off run takes 85 minutes, not 31.
+     - medium
+     - None yet; the clock generator was made leaner (20% fewer Newton
+       iterations), and nothing was cut.
+     - The CPU per cycle and CI's wall time in the README.

@@ -178,6 +178,24 @@ Gain error of -0.54% from the DAC switches
    0.3 ns (ff_hot) to 1.6 ns (ss_hot) after ph2 and at least 0.97 ns before
    ph1d; the same run gives -0.008%.
 
+OTA1 settling of 50.5 ns at the slow corners (open)
+   In the whole circuit the largest v1 step settles to 0.1% in 50.5 ns at
+   ss_cold and 49.0 ns at ss_hot, against 45 ns (37.4 ns at tt). The scratch
+   fixture of the OTA had given 42.9 ns, because it started at the step; in
+   the circuit the time runs from the start of ph2, the DAC-1 window opens
+   5.8 ns later at the slow corners, and the linear settling constant there
+   is 6.2 ns. This is the first attempt; the row stands in
+   ``signoff/pending`` with the next one (about 35% more OTA1 current within
+   the 0.57 mW left of the power limit, and an earlier DAC-1 window).
+
+Reset row read the switching kick
+   ``reset_common_mode`` first took the peak of the summing nodes' common
+   mode around the reset, 74.8 mV at ss_cold, which includes the kick at the
+   start of every ph2. The bench now judges the settled common mode at the
+   clock edges and prints both measures before and around the reset: 68.3 and
+   74.8 mV of peak, 38.6 and 40.7 mV settled. The reset itself adds about
+   2 mV; the rest is the standing offset of the summing nodes from vcmi.
+
 Output common mode at the rail after the operating point
    The switched-capacitor CMFB has no DC path, so ngspice's operating point
    leaves both OTA output common modes near 1.7 V. They converge in about 15

@@ -50,7 +50,51 @@ registers them on the rising edge.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the sign-off run of commit ae4b287 (the
+command `signoff run signoff/mash.toml`, all corners, 8 cores). All are on
+the schematic netlists with estimated wire loads: the core is not drawn
+yet, so no figure is from an extracted layout. Figures from the behavioural
+model and the logic do not exist yet; those rows stand in `signoff/pending`.
+ngspice devices are silent in transient, so the transistor SNDR is
+quantisation and distortion alone.
+
+| row | figure | limit | where | status |
+|---|---|---|---|---|
+| sine_typical | 67.7 dB | >= 60 dB | tt | met |
+| gain | -0.027% (worst of -0.027 to -0.003%) | +-0.5% | ss_hot | met |
+| offset | 3.78 mV (worst of 6 mismatch samples, -3.52 to 3.78) | +-6 mV | tt | met |
+| power_fast | 3.43 mW | <= 4 mW | tt | met |
+| power_economy | 0.964 mW | <= 1.3 mW | tt | met |
+| ota1_gain | 62.5 dB (62.5 to 71.5, both modes) | >= 60 dB | ff_hot, eco | met |
+| ota1_settling | 50.5 ns (32.1 to 50.5) | <= 45 ns | ss_cold | missed, pending |
+| cap_ratio | 0.067% (8 mismatch samples) | +-0.5% | tt | met |
+| ota1_stability | 81.7 deg | >= 60 deg | ff_hot, eco | met |
+| ota1_cm_stability | 81.1 deg | >= 45 deg | ss_cold, eco | met |
+| ota2_stability | 89.1 deg | >= 60 deg | ff_hot, eco | met |
+| ota2_cm_stability | 78.2 deg | >= 45 deg | ss_hot | met |
+| bias_startup | 0 us (settled before the supply reached 90%, both modes) | <= 10 us | all | met |
+| sndr_fast, sndr_economy, model_agreement | not run | | | model not built |
+| logic_* | not run | | | logic not built |
+
+The project's own rows:
+
+| row | figure | limit | where | status |
+|---|---|---|---|---|
+| fb_trio_match | 0.044% | +-0.05% | tt, 8 samples | met |
+| fb_s1_match | -0.044% | +-0.3% | tt, 8 samples | met |
+| dac2_i2_match | -0.077% | +-0.3% | tt, 8 samples | met |
+| ota2_ph1_settling | 0.095% | <= 0.1% | ss_cold | met |
+| switch_ron | 238 ohm | <= 1000 ohm | ss_cold | met |
+| reset_common_mode | 40.7 mV (38.6 mV in the cycles before the reset) | <= 50 mV | ss_cold | met |
+| reset_empties_v1, _v2 | 0.49 mV, 0.002 mV | <= 5 mV | ss_cold | met |
+| economy_conversion | 0.002% FS | +-0.3% FS | tt | met |
+
+One whole-circuit clock cycle costs 8.7 s of CPU at tt (the sine record,
+4916 s for 564 cycles, with eight simulations sharing eight cores), about
+three times the plan's estimate. The sign-off run took 85 minutes, and CI
+took about as long; the sine record alone runs 82 minutes, so CI cannot come down to
+its 30-minute aim without a cheaper simulation of the clock generator and
+comparators, and nothing was cut to reach it.
 
 ## Using it
 
