@@ -92,9 +92,9 @@ The project's own rows:
 One whole-circuit clock cycle costs 8.7 s of CPU at tt (the sine record,
 4916 s for 564 cycles, with eight simulations sharing eight cores), about
 three times the plan's estimate. The sign-off run took 85 minutes, and CI
-took about as long; the sine record alone runs 82 minutes, so CI cannot come down to
-its 30-minute aim without a cheaper simulation of the clock generator and
-comparators, and nothing was cut to reach it.
+took about as long. The sine record alone runs 82 minutes, so CI cannot
+come down to its 30-minute aim without a cheaper simulation of the clock
+generator and comparators, and nothing was cut to reach it.
 
 ## Using it
 
