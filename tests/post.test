@@ -4,6 +4,10 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 set post [file join $root meas post.tcl]
 
+# run folders go to a scratch folder outside the tree, removed at the end
+set scratch [exec mktemp -d]
+tcltest::configure -tmpdir $scratch
+
 # A folder that stands in for a bench run
 proc run_folder {} {
     set folder [file join [tcltest::temporaryDirectory] run[clock clicks]]
@@ -145,3 +149,4 @@ test post-8 {capratio picks the worse side of the feedback trio} -body {
 } -cleanup {file delete -force $folder} -result -0.0999
 
 cleanupTests
+file delete -force $scratch
