@@ -20,6 +20,7 @@ save i(vm1) v(vcmi) v(vdd) v(eco)
 * 5 uA economy) counts as a failed start, and start_us is then the run length.
 
 * fast ramp
+option klu
 tran 10n 40u 0 20n
 let io = i(vm1)
 meas tran ifin avg i(vm1) from=38u to=40u

@@ -1,24 +1,23 @@
 * dcstep: gain from the step between -0.5 and +0.5 FS DC inputs, fast mode
 .include ../circuit/mash.spice
 .include drive.spice
-.param eco=0 period=100n x=-0.5
+.param eco=0 period=100n
 
-* the input in FS, 0.8 V differential
-vinp inp_s 0 {vcm+0.4*x}
-vinn inn_s 0 {vcm-0.4*x}
+* One transient holds both levels: -0.5 FS for 171 code rows after the
+* power-up reset, then +0.5 FS for 171 more. The input steps between two
+* code reads, and each level drops its first 10 samples.
+.param step_at={0.8u+171*period}
+vinp inp_s 0 pwl(0 {vcm-0.2} {step_at} {vcm-0.2} {step_at+1n} {vcm+0.2})
+vinn inn_s 0 pwl(0 {vcm+0.2} {step_at} {vcm+0.2} {step_at+1n} {vcm-0.2})
 
-* Codes are read 90 ns into each cycle, inside their valid window, from the
-* end of the power-up reset; 171 rows give 170 recombined samples, 10 to
-* settle and 160 for the sinc3.
+* Codes are read 90 ns into each cycle, inside their valid window: 342 rows,
+* the first half at -0.5 FS, the second at +0.5 FS.
 .control
+option klu
 save y1_0 y1_1 y2_0 y2_1 y2_2 y2_3
-tran 100n 19.09u 2.09u 2n
+tran 100n 34.99u 0.89u 2n
 linearize
-wrdata codes_low.txt y1_0 y1_1 y2_0 y2_1 y2_2 y2_3
-alterparam x=0.5
-reset
-tran 100n 19.09u 2.09u 2n
-linearize
-wrdata codes_high.txt y1_0 y1_1 y2_0 y2_1 y2_2 y2_3
+wrdata codes.txt y1_0 y1_1 y2_0 y2_1 y2_2 y2_3
+rusage time
 .endc
 .end

@@ -1,6 +1,6 @@
 * Supply, references, clock and reset of the whole-circuit benches
 * The deck sets period, eco, and the input sources inp_s and inn_s.
-.param reset_at=1
+.param reset_at=1 reset_cycles=8
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
@@ -21,13 +21,11 @@ rinn inn_s inn 100
 * are real and their current stays out of the power figures; clk rises
 * at whole periods, and a deck may ask for a second reset of two cycles at
 * reset_at.
-* The power-up reset lasts 20 cycles. The OTAs' switched-capacitor CMFB has
-* no DC path, so the operating point leaves the output common modes near a
-* rail, and they need about 15 cycles to converge; every record starts after.
+* The power-up reset lasts 8 cycles, and every record starts after it.
 vclock_s clock_s 0 pulse({vdd} 0 0 0.3n 0.3n {period/2-0.3n} {period})
 vbench vdd_bench 0 {vdd}
 xclock clock_s vss vss vdd_bench vdd_bench clk sky130_fd_sc_hd__inv_2
-vreset_s reset_s 0 pwl(0 {vdd} {20*period} {vdd} {20*period+0.3n} 0 {reset_at} 0 {reset_at+0.3n} {vdd}
+vreset_s reset_s 0 pwl(0 {vdd} {reset_cycles*period} {vdd} {reset_cycles*period+0.3n} 0 {reset_at} 0 {reset_at+0.3n} {vdd}
 + {reset_at+2*period} {vdd} {reset_at+2*period+0.3n} 0)
 xreset reset_s vss vss vdd_bench vdd_bench rst sky130_fd_sc_hd__buf_2
 veco_s eco 0 {eco*vdd}
@@ -41,3 +39,12 @@ cy22 y2_2 0 5f
 cy23 y2_3 0 5f
 
 xdut vdd vss inp inn vrefp vrefn vcm clk eco rst y1_0 y1_1 y2_0 y2_1 y2_2 y2_3 mash
+
+* The OTAs' switched-capacitor CMFB has no DC path, so the operating point
+* leaves their control nodes floating and the outputs near a rail, and from
+* there they took 15 to 20 cycles to converge. Starting the operating point
+* at the typical steady state brings that down to about 3 cycles at every
+* corner. Start-up from a dead supply is the bias_start bench's job.
+.ic v(xdut.xota1.cmfb)=0.87 v(xdut.xota2.cmfb)=0.78
+.ic v(xdut.v1p)={vcm} v(xdut.v1n)={vcm} v(xdut.v2p)={vcm} v(xdut.v2n)={vcm}
+.ic v(xdut.sp)=0.5 v(xdut.sn)=0.5 v(xdut.s2p)=0.5 v(xdut.s2n)=0.5

@@ -8,9 +8,11 @@ vinp inp_s 0 {vcm}
 vinn inn_s 0 {vcm}
 
 .control
+option klu
 save y1_0 y1_1 y2_0 y2_1 y2_2 y2_3
-tran 100n 19.09u 2.09u 2n
+tran 100n 17.89u 0.89u 2n
 linearize
 wrdata codes.txt y1_0 y1_1 y2_0 y2_1 y2_2 y2_3
+rusage time
 .endc
 .end

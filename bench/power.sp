@@ -10,23 +10,25 @@ vinn inn_s 0 {vcm-0.4*x}
 * mode: 170 cycles with the same DC input, so that the run also shows
 * economy conversion.
 .control
+option klu
 save i(vsupply) vdd inp_s inn_s y1_0 y1_1 y2_0 y2_1 y2_2 y2_3
-tran 2n 6u 0 2n
+tran 2n 4.8u 0 2n
 let supply = -v(vdd)*i(vsupply)
-meas tran fast_w avg supply from=3u to=6u
+meas tran fast_w avg supply from=1.8u to=4.8u
 let fast_mw = fast_w*1e3
 print fast_mw
 alterparam eco=1
 alterparam period=400n
 reset
-tran 400n 76.36u 8.36u 2n
+tran 400n 71.56u 3.56u 2n
 let supply = -v(vdd)*i(vsupply)
-meas tran economy_w avg supply from=12.36u to=24.36u
+meas tran economy_w avg supply from=7.56u to=19.56u
 let economy_mw = economy_w*1e3
 print economy_mw
 let input_fs = (v(inp_s)-v(inn_s))/0.8
 linearize y1_0 y1_1 y2_0 y2_1 y2_2 y2_3 input_fs
 wrdata codes_economy.txt y1_0 y1_1 y2_0 y2_1 y2_2 y2_3
 wrdata input_economy.txt input_fs
+rusage time
 .endc
 .end

@@ -10,10 +10,11 @@ vinn inn_s 0 sin({vcm} 0.2 {frequency} 0 0 180)
 
 * 545 rows: 544 recombined samples, 32 to settle and 512 for the spectrum
 .control
+option klu
 save y1_0 y1_1 y2_0 y2_1 y2_2 y2_3
-tran 100n 56.49u 2.09u 2n
+tran 100n 55.29u 0.89u 2n
 linearize
 wrdata codes.txt y1_0 y1_1 y2_0 y2_1 y2_2 y2_3
-rusage all
+rusage time
 .endc
 .end

@@ -55,18 +55,42 @@ proc write_codes {path level count} {
 }
 
 # Levels that repeat within 16 samples read exactly through the sinc3.
+# Both levels in one file, one after the other
+proc write_step {path low high count} {
+    write_codes $path.low $low $count
+    write_codes $path.high $high $count
+    set handle [open $path w]
+    foreach part {low high} {
+        set part_handle [open $path.$part]
+        puts -nonewline $handle [read $part_handle]
+        close $part_handle
+        file delete $path.$part
+    }
+    close $handle
+}
+
 test post-1 {dcstep reads a known gain error} -body {
     set folder [run_folder]
-    write_codes [file join $folder codes_low.txt] -0.5 171
-    write_codes [file join $folder codes_high.txt] 0.5625 171
+    write_step [file join $folder codes.txt] -0.5 0.5625 171
     format %.4f [figure_of [post_run $folder dcstep] gain_error_pct]
 } -cleanup {file delete -force $folder} -result 6.2500
 
-test post-2 {dcstep fails without its second record} -body {
+test post-1b {dcstep with the levels the other way round reads the opposite slope} -body {
     set folder [run_folder]
-    write_codes [file join $folder codes_low.txt] -0.5 171
+    write_step [file join $folder codes.txt] 0.5625 -0.5 171
+    format %.4f [figure_of [post_run $folder dcstep] gain_error_pct]
+} -cleanup {file delete -force $folder} -result -206.2500
+
+test post-2 {dcstep fails without its code record} -body {
+    set folder [run_folder]
     post_run $folder dcstep
-} -cleanup {file delete -force $folder} -returnCodes error -match glob -result {*no code file*codes_high.txt*}
+} -cleanup {file delete -force $folder} -returnCodes error -match glob -result {*no code file*codes.txt*}
+
+test post-2b {dcstep fails on a record with one row too many} -body {
+    set folder [run_folder]
+    write_codes [file join $folder codes.txt] -0.5 343
+    post_run $folder dcstep
+} -cleanup {file delete -force $folder} -returnCodes error -match glob -result {*not two equal halves*}
 
 test post-3 {offset reads a known level in millivolts} -body {
     set folder [run_folder]
