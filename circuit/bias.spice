@@ -9,7 +9,7 @@ xmn4c vbp vin n4 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=
 xmp2 p2 vbp rs rs sky130_fd_pr__pfet_01v8_lvt w=16 l=2 m=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ K = 4 units, own well against body effect
 xmc2 vbn vcp p2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode, one per unit
 xmn3 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmn4
-xr1 vdd rs vss sky130_fd_pr__res_high_po w=1 l=64 $ 21 kohm sets 20 uA at tt; w=1 for matching
+xr1 vdd rs vss sky130_fd_pr__res_generic_nd w=1 l=179 $ 21 kohm sets 20 uA at tt; n+ diffusion rises with temperature and offsets the mobility at cold
 
 * cascode gate
 xmpcb vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L a quarter of the unit: 0.25 V across the mirrors

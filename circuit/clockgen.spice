@@ -1,5 +1,6 @@
 * Two-phase non-overlapping clock generator with even/odd qualifiers
 .subckt clockgen vdd vss clk rst ph1 ph1b ph1d ph1db ph2 ph2b ph1e ph1de ph1o ph1do ph2e ph2o dac1 dac2 stb1 stb2
++ fb1 fb1e fb1o
 
 * input buffer
 xin0 clk c0n vdd vss clockgen_inv wn=2 wp=5 $ light load on the kit inverter
@@ -14,7 +15,7 @@ xin1 c0n c0 vdd vss clockgen_inv wn=4 wp=10 $ drives the ph1 gates and five cell
 xda c0 c0 ta tan vdd vss clockgen_delay length=34 cw=1 wn=1 wp=2.5 $ ends ph1d about 1 ns after ph1
 xdq tan te tq tqn vdd vss clockgen_delay length=72 cw=2 wn=2 wp=5 $ ph2 rises 3 ns after clk
 xds1 tqn c0 c0 stb1 ts1n vdd vss clockgen_delay2 length=57 cw=2 wn=2 wp=5 $ stb1 1.4 ns after ph2, 0.14 pF
-xdd1 ts1n td dac1 td1n vdd vss clockgen_delay length=122 cw=2 wn=2 wp=5 $ dac1 2.5 ns after stb1, 0.14 pF
+xdd1 ts1n td dac1 td1n vdd vss clockgen_delay length=70 cw=2 wn=2 wp=5 $ dac1 1.5 ns after stb1, 0.14 pF
 xds2 td1n c0 c0 stb2 ts2n vdd vss clockgen_delay2 length=144 cw=2 wn=3 wp=7.5 $ stb2 3 ns after dac1, 0.21 pF
 xdd2 ts2n td dac2 td2n vdd vss clockgen_delay length=122 cw=2 wn=2 wp=5 $ dac2 2.5 ns after stb2, 0.14 pF
 
@@ -48,6 +49,16 @@ xo8 ph2en ph2e vdd vss clockgen_inv wn=5 wp=12.5 $ 0.36 pF
 xg9 tq odd2 ph2on vdd vss clockgen_nand2 wn=1 wp=1 $ unit gate
 xo9 ph2on ph2o vdd vss clockgen_inv wn=5 wp=12.5 $ 0.36 pF
 
+* feedback bottom plates on the DAC-1 window
+* The feedback capacitors give their charge together with DAC 1, so OTA1
+* sees one step per cycle and no excursion the wrong way before it.
+xg10 dac1 fb1b vdd vss clockgen_inv wn=1 wp=2.5 $ unit gate
+xo10 fb1b fb1 vdd vss clockgen_inv wn=4 wp=10 $ two natives, 0.25 pF
+xg11 dac1 even2 fb1en vdd vss clockgen_nand2 wn=1 wp=1 $ unit gate
+xo11 fb1en fb1e vdd vss clockgen_inv wn=4 wp=10 $ two natives, 0.25 pF
+xg12 dac1 odd2 fb1on vdd vss clockgen_nand2 wn=1 wp=1 $ unit gate
+xo12 fb1on fb1o vdd vss clockgen_inv wn=4 wp=10 $ two natives, 0.25 pF
+
 * even/odd
 * rst and the ph2 copy are taken while ph1 is high, the toggle between the
 * clk rise and the end of the DAC windows, so the two never overlap.
@@ -75,6 +86,9 @@ cwdac1 dac1 vss 40f
 cwdac2 dac2 vss 40f
 cwstb1 stb1 vss 40f
 cwstb2 stb2 vss 60f
+cwfb1 fb1 vss 60f
+cwfb1e fb1e vss 60f
+cwfb1o fb1o vss 60f
 
 .ends clockgen
 

@@ -32,7 +32,7 @@ xmrn vbr vcn rfold vss sky130_fd_pr__nfet_01v8 w=1.12 l=1 ad=0.3248 as=0.3248 pd
 xmrs rfold iref vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=4 ad=1.595 as=1.595 pd=11.58 ps=11.58
 * CMFB control device / 40 in W/L. Near 1/10 of its width misses the 21 um device by 20-30 mV,
 * so it is long instead, and W is trimmed so the common mode sits within 11 mV of vcm in both modes.
-xmrd rfold vbr vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrd rfold vbr vss vss sky130_fd_pr__nfet_01v8 w=4.15 l=8 ad=1.204 as=1.204 pd=8.88 ps=8.88
 * 2.5 uA branch
 xmbn vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * long narrow diode puts the folding nodes near 0.35 V
@@ -46,37 +46,37 @@ xcdec vbr vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
 * tail and input pair
 * about 310 uA, L=3 holds the ratio to its diode, trimmed to pay for the CMFB reference
-xmtail tail vbt vdd vdd sky130_fd_pr__pfet_01v8 w=760 l=3 nf=76 ad=220.4 as=220.4 pd=1564 ps=1564
+xmtail tail vbt vdd vdd sky130_fd_pr__pfet_01v8 w=988 l=3 nf=4 ad=286.52 as=286.52 pd=1978.32 ps=1978.32
 * LVT for tail headroom at ss_cold, 1200 um2 for sigma(Vos) near 0.45 mV
-xmin1 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=1000 l=1.2 nf=50 ad=290 as=290 pd=2029 ps=2029
+xmin1 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=1000 l=1.2 nf=10 ad=290.0 as=290.0 pd=2005.8 ps=2005.8
 * LVT for tail headroom at ss_cold, 1200 um2 for sigma(Vos) near 0.45 mV
-xmin2 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=1000 l=1.2 nf=50 ad=290 as=290 pd=2029 ps=2029
+xmin2 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=1000 l=1.2 nf=10 ad=290.0 as=290.0 pd=2005.8 ps=2005.8
 
 * folding sinks
 * L=4 keeps the sinks' share of the offset small
-xmsink1 foldn iref vss vss sky130_fd_pr__nfet_01v8 w=220 l=4 nf=88 ad=63.8 as=63.8 pd=491 ps=491
+xmsink1 foldn iref vss vss sky130_fd_pr__nfet_01v8 w=286 l=4 nf=8 ad=82.94 as=82.94 pd=576.64 ps=576.64
 * L=4 keeps the sinks' share of the offset small
-xmsink2 foldp iref vss vss sky130_fd_pr__nfet_01v8 w=220 l=4 nf=88 ad=63.8 as=63.8 pd=491 ps=491
+xmsink2 foldp iref vss vss sky130_fd_pr__nfet_01v8 w=286 l=4 nf=8 ad=82.94 as=82.94 pd=576.64 ps=576.64
 * CMFB-controlled part of the sink, small gate load on cmfb
-xmcm1 foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=21 l=2 ad=6.09 as=6.09 pd=42.58 ps=42.58
+xmcm1 foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=54 l=2 nf=2 ad=15.66 as=15.66 pd=109.16 ps=109.16
 * CMFB-controlled part of the sink, small gate load on cmfb
-xmcm2 foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=21 l=2 ad=6.09 as=6.09 pd=42.58 ps=42.58
+xmcm2 foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=54 l=2 nf=2 ad=15.66 as=15.66 pd=109.16 ps=109.16
 
 * cascodes
 * L=1 for output resistance
-xmcn1 outn vcn foldn vss sky130_fd_pr__nfet_01v8 w=45 l=1 nf=5 ad=13.05 as=13.05 pd=92.9 ps=92.9
+xmcn1 outn vcn foldn vss sky130_fd_pr__nfet_01v8 w=58 l=1 nf=2 ad=16.82 as=16.82 pd=117.16 ps=117.16
 * L=1 for output resistance
-xmcn2 outp vcn foldp vss sky130_fd_pr__nfet_01v8 w=45 l=1 nf=5 ad=13.05 as=13.05 pd=92.9 ps=92.9
+xmcn2 outp vcn foldp vss sky130_fd_pr__nfet_01v8 w=58 l=1 nf=2 ad=16.82 as=16.82 pd=117.16 ps=117.16
 * LVT so the cascode fits under the top sources at ss_cold
-xmcp1 outn vcp topn vdd sky130_fd_pr__pfet_01v8_lvt w=110 l=1 nf=11 ad=31.9 as=31.9 pd=226.4 ps=226.4
+xmcp1 outn vcp topn vdd sky130_fd_pr__pfet_01v8_lvt w=144 l=1 nf=4 ad=41.76 as=41.76 pd=290.32 ps=290.32
 * LVT so the cascode fits under the top sources at ss_cold
-xmcp2 outp vcp topp vdd sky130_fd_pr__pfet_01v8_lvt w=110 l=1 nf=11 ad=31.9 as=31.9 pd=226.4 ps=226.4
+xmcp2 outp vcp topp vdd sky130_fd_pr__pfet_01v8_lvt w=144 l=1 nf=4 ad=41.76 as=41.76 pd=290.32 ps=290.32
 
 * top sources
 * 158 uA, just over half the tail so slewing is symmetric, L=3 for offset
-xmtop1 topn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=455 l=3 nf=35 ad=131.9 as=131.9 pd=930.3 ps=930.3
+xmtop1 topn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=592 l=3 nf=8 ad=171.68 as=171.68 pd=1188.64 ps=1188.64
 * 158 uA, just over half the tail so slewing is symmetric, L=3 for offset
-xmtop2 topp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=455 l=3 nf=35 ad=131.9 as=131.9 pd=930.3 ps=930.3
+xmtop2 topp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=592 l=3 nf=8 ad=171.68 as=171.68 pd=1188.64 ps=1188.64
 
 * common-mode feedback
 * The refresh caps join the outputs in ph1 and are reset between vcm and vbr in ph2,
