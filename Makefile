@@ -2,7 +2,7 @@
 
 CONFIG := signoff/mash.toml
 
-.PHONY: test spectrum signoff clean
+.PHONY: test spectrum signoff layout-caparray clean
 
 # measurement code and its cases
 test:
@@ -14,6 +14,14 @@ spectrum:
 
 signoff:
 	signoff run $(CONFIG)
+
+# the drawn capacitor array; an old GDS is removed first, so a failed script
+# leaves none behind
+layout-caparray:
+	mkdir -p build/layout
+	rm -f build/layout/caparray.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/caparray.tcl < /dev/null > build/caparray.magic.log 2>&1 || (tail -20 build/caparray.magic.log; false)
+	test -s build/layout/caparray.gds
 
 clean:
 	rm -rf build

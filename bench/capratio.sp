@@ -1,80 +1,123 @@
-* capratio: ratios of the capacitor array, from AC currents at 1 MHz
+* capratio: charge that each bottom-plate step gives the summing nodes
 .include ../circuit/caparray.spice
 
-* Every top plate is driven with 1 V AC and every bottom plate returns to
-* ground through its own ammeter, so each capacitor reads alone.
-vtop top 0 dc 0 ac 1
-xarray top s1p top s1n top fbpp top fbpn top fbep top fben top fbop top fbon top i1p top i1n top x2p
-+ top x2n top v2p top v2n top dap top dan top dbp top dbn top hp top hn top i2p top i2n 0 caparray
-vs1p s1p 0 0
-vs1n s1n 0 0
-vfbpp fbpp 0 0
-vfbpn fbpn 0 0
-vfbep fbep 0 0
-vfben fben 0 0
-vfbop fbop 0 0
-vfbon fbon 0 0
-vi1p i1p 0 0
-vi1n i1n 0 0
-vx2p x2p 0 0
-vx2n x2n 0 0
-vv2p v2p 0 0
-vv2n v2n 0 0
-vdap dap 0 0
-vdan dan 0 0
-vdbp dbp 0 0
-vdbn dbn 0 0
-vhp hp 0 0
-vhn hn 0 0
-vi2p i2p 0 0
-vi2n i2n 0 0
+* Top plates sit on the summing nodes as in the phase that transfers them
+* (ph2), held at AC ground by the ammeters vsum*. C_fbe and C_fbo take
+* turns: the one that holds has its top plate open through rfb*.
+xarray sn b_s1p sp b_s1n sp b_fbpp sn b_fbpn fbep_t b_fbep fben_t b_fben fbop_t b_fbop fbon_t b_fbon
++ sn b_i1p sp b_i1n s2n b_x2p s2p b_x2n s2n b_v2p s2p b_v2n s2n b_dap s2p b_dan s2n b_dbp s2p b_dbn
++ s2n b_hp s2p b_hn s2n b_i2p s2p b_i2n 0 caparray
+rfbep fbep_t sn 1m
+rfben fben_t sp 1m
+rfbop fbop_t sn 1e12
+rfbon fbon_t sp 1e12
+vsump sp 0 0
+vsumn sn 0 0
+vsum2p s2p 0 0
+vsum2n s2n 0 0
+
+* bottom plates, one driven at a time
+vbs1p b_s1p 0 dc 0 ac 0
+vbs1n b_s1n 0 dc 0 ac 0
+vbfbpp b_fbpp 0 dc 0 ac 0
+vbfbpn b_fbpn 0 dc 0 ac 0
+vbfbep b_fbep 0 dc 0 ac 0
+vbfben b_fben 0 dc 0 ac 0
+vbfbop b_fbop 0 dc 0 ac 0
+vbfbon b_fbon 0 dc 0 ac 0
+vbi1p b_i1p 0 dc 0 ac 0
+vbi1n b_i1n 0 dc 0 ac 0
+vbx2p b_x2p 0 dc 0 ac 0
+vbx2n b_x2n 0 dc 0 ac 0
+vbv2p b_v2p 0 dc 0 ac 0
+vbv2n b_v2n 0 dc 0 ac 0
+vbdap b_dap 0 dc 0 ac 0
+vbdan b_dan 0 dc 0 ac 0
+vbdbp b_dbp 0 dc 0 ac 0
+vbdbn b_dbn 0 dc 0 ac 0
+vbhp b_hp 0 dc 0 ac 0
+vbhn b_hn 0 dc 0 ac 0
+vbi2p b_i2p 0 dc 0 ac 0
+vbi2n b_i2n 0 dc 0 ac 0
 
 .control
+set num_threads=1
+* pF per volt of a bottom-plate step: charge into the capacitor's own
+* summing node less the charge into the other one, which is what the
+* integrator keeps of a differential step
+let scale = 1e12/(2*pi*1e6)
+echo "" > caps.txt
+
+* odd cycle: C_fbe gives, C_fbo holds
+alter vbfbpp acmag = 1
 ac lin 1 1meg 1meg
-let pf = 1e12/(2*pi*1e6)
-let c_s1p = mag(i(vs1p))*pf
-let c_s1n = mag(i(vs1n))*pf
-let c_fbpp = mag(i(vfbpp))*pf
-let c_fbpn = mag(i(vfbpn))*pf
-let c_fbep = mag(i(vfbep))*pf
-let c_fben = mag(i(vfben))*pf
-let c_fbop = mag(i(vfbop))*pf
-let c_fbon = mag(i(vfbon))*pf
-let c_i1p = mag(i(vi1p))*pf
-let c_i1n = mag(i(vi1n))*pf
-let c_x2p = mag(i(vx2p))*pf
-let c_x2n = mag(i(vx2n))*pf
-let c_v2p = mag(i(vv2p))*pf
-let c_v2n = mag(i(vv2n))*pf
-let c_dap = mag(i(vdap))*pf
-let c_dan = mag(i(vdan))*pf
-let c_dbp = mag(i(vdbp))*pf
-let c_dbn = mag(i(vdbn))*pf
-let c_hp = mag(i(vhp))*pf
-let c_hn = mag(i(vhn))*pf
-let c_i2p = mag(i(vi2p))*pf
-let c_i2n = mag(i(vi2n))*pf
-echo "s1p $&c_s1p" > caps.txt
-echo "s1n $&c_s1n" >> caps.txt
-echo "fbpp $&c_fbpp" >> caps.txt
-echo "fbpn $&c_fbpn" >> caps.txt
-echo "fbep $&c_fbep" >> caps.txt
-echo "fben $&c_fben" >> caps.txt
-echo "fbop $&c_fbop" >> caps.txt
-echo "fbon $&c_fbon" >> caps.txt
-echo "i1p $&c_i1p" >> caps.txt
-echo "i1n $&c_i1n" >> caps.txt
-echo "x2p $&c_x2p" >> caps.txt
-echo "x2n $&c_x2n" >> caps.txt
-echo "v2p $&c_v2p" >> caps.txt
-echo "v2n $&c_v2n" >> caps.txt
-echo "dap $&c_dap" >> caps.txt
-echo "dan $&c_dan" >> caps.txt
-echo "dbp $&c_dbp" >> caps.txt
-echo "dbn $&c_dbn" >> caps.txt
-echo "hp $&c_hp" >> caps.txt
-echo "hn $&c_hn" >> caps.txt
-echo "i2p $&c_i2p" >> caps.txt
-echo "i2n $&c_i2n" >> caps.txt
+let c = (imag(i(vsump)) - imag(i(vsumn)))*scale
+set fbpp_odd = "$&c"
+alter vbfbpp acmag = 0
+alter vbfbpn acmag = 1
+ac lin 1 1meg 1meg
+let c = (imag(i(vsumn)) - imag(i(vsump)))*scale
+set fbpn_odd = "$&c"
+alter vbfbpn acmag = 0
+foreach b s1p fbep i1p
+  alter vb$b acmag = 1
+  ac lin 1 1meg 1meg
+  let c = (imag(i(vsumn)) - imag(i(vsump)))*scale
+  echo "$b $&c" >> caps.txt
+  alter vb$b acmag = 0
+end
+foreach b s1n fben i1n
+  alter vb$b acmag = 1
+  ac lin 1 1meg 1meg
+  let c = (imag(i(vsump)) - imag(i(vsumn)))*scale
+  echo "$b $&c" >> caps.txt
+  alter vb$b acmag = 0
+end
+foreach b x2p v2p dap dbp hp i2p
+  alter vb$b acmag = 1
+  ac lin 1 1meg 1meg
+  let c = (imag(i(vsum2n)) - imag(i(vsum2p)))*scale
+  echo "$b $&c" >> caps.txt
+  alter vb$b acmag = 0
+end
+foreach b x2n v2n dan dbn hn i2n
+  alter vb$b acmag = 1
+  ac lin 1 1meg 1meg
+  let c = (imag(i(vsum2p)) - imag(i(vsum2n)))*scale
+  echo "$b $&c" >> caps.txt
+  alter vb$b acmag = 0
+end
+
+* even cycle: C_fbo gives, C_fbe holds
+alter rfbep resistance = 1e12
+alter rfben resistance = 1e12
+alter rfbop resistance = 1m
+alter rfbon resistance = 1m
+foreach b fbop
+  alter vb$b acmag = 1
+  ac lin 1 1meg 1meg
+  let c = (imag(i(vsumn)) - imag(i(vsump)))*scale
+  echo "$b $&c" >> caps.txt
+  alter vb$b acmag = 0
+end
+foreach b fbon
+  alter vb$b acmag = 1
+  ac lin 1 1meg 1meg
+  let c = (imag(i(vsump)) - imag(i(vsumn)))*scale
+  echo "$b $&c" >> caps.txt
+  alter vb$b acmag = 0
+end
+
+* C_fbp gives in both cycles: the mean of the two
+alter vbfbpp acmag = 1
+ac lin 1 1meg 1meg
+let c = ($fbpp_odd + (imag(i(vsump)) - imag(i(vsumn)))*scale)/2
+echo "fbpp $&c" >> caps.txt
+alter vbfbpp acmag = 0
+alter vbfbpn acmag = 1
+ac lin 1 1meg 1meg
+let c = ($fbpn_odd + (imag(i(vsumn)) - imag(i(vsump)))*scale)/2
+echo "fbpn $&c" >> caps.txt
+alter vbfbpn acmag = 0
 .endc
 .end

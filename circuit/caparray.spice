@@ -5,6 +5,7 @@
 * Every capacitor is whole units, each unit its own instance so that it
 * draws its own mismatch. Pin _t is the top plate (capm), which goes to a
 * summing node or comparator input; _b is the bottom plate (metal3).
+* vss holds only the dummy units and shields of the drawn array.
 
 * C_s1, 18 U1 per side
 xs1p0 s1p_t s1p_b mim_u1x6
@@ -182,61 +183,37 @@ xi2n1 i2n_t i2n_b mim_u2x11
 xi2n2 i2n_t i2n_b mim_u2x11
 xi2n3 i2n_t i2n_b mim_u2x11
 
-* Bottom plates to substrate, estimated at 2% of a U1 unit and 5% of a U2
-* unit (metal3 area and fringe); the kit's MiM model has none.
-cps1p s1p_b vss 36f
-cps1n s1n_b vss 36f
-cpfbpp fbpp_b vss 48f
-cpfbpn fbpn_b vss 48f
-cpfbep fbep_b vss 48f
-cpfben fben_b vss 48f
-cpfbop fbop_b vss 48f
-cpfbon fbon_b vss 48f
-cpi1p i1p_b vss 180f
-cpi1n i1n_b vss 180f
-cpx2p x2p_b vss 16.5f
-cpx2n x2n_b vss 16.5f
-cpv2p v2p_b vss 82.5f
-cpv2n v2n_b vss 82.5f
-cpdap dap_b vss 33f
-cpdan dan_b vss 33f
-cpdbp dbp_b vss 33f
-cpdbn dbn_b vss 33f
-cphp hp_b vss 21.5f
-cphn hn_b vss 21.5f
-cpi2p i2p_b vss 22f
-cpi2n i2n_b vss 22f
 .ends caparray
 
-* U1 = 100 fF: (6.921 + 0.15 um)^2 at 2 fF/um^2
+* U1 = 100 fF: (6.92 + 0.15 um)^2 at 2 fF/um^2, on the 5 nm grid
 .subckt mim_u1 top bottom
-xunit top bottom sky130_fd_pr__cap_mim_m3_1 w=6.921 l=6.921
+xunit top bottom sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 .ends mim_u1
 
 .subckt mim_u1x6 top bottom
-xunit0 top bottom sky130_fd_pr__cap_mim_m3_1 w=6.921 l=6.921
-xunit1 top bottom sky130_fd_pr__cap_mim_m3_1 w=6.921 l=6.921
-xunit2 top bottom sky130_fd_pr__cap_mim_m3_1 w=6.921 l=6.921
-xunit3 top bottom sky130_fd_pr__cap_mim_m3_1 w=6.921 l=6.921
-xunit4 top bottom sky130_fd_pr__cap_mim_m3_1 w=6.921 l=6.921
-xunit5 top bottom sky130_fd_pr__cap_mim_m3_1 w=6.921 l=6.921
+xunit0 top bottom sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xunit1 top bottom sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xunit2 top bottom sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xunit3 top bottom sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xunit4 top bottom sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xunit5 top bottom sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 .ends mim_u1x6
 
-* U2 = 10 fF: (2.086 + 0.15 um)^2 at 2 fF/um^2
+* U2 = 10 fF: (2.09 + 0.15 um)^2 at 2 fF/um^2, on the 5 nm grid
 .subckt mim_u2 top bottom
-xunit top bottom sky130_fd_pr__cap_mim_m3_1 w=2.086 l=2.086
+xunit top bottom sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
 .ends mim_u2
 
 .subckt mim_u2x11 top bottom
-xunit0 top bottom sky130_fd_pr__cap_mim_m3_1 w=2.086 l=2.086
-xunit1 top bottom sky130_fd_pr__cap_mim_m3_1 w=2.086 l=2.086
-xunit2 top bottom sky130_fd_pr__cap_mim_m3_1 w=2.086 l=2.086
-xunit3 top bottom sky130_fd_pr__cap_mim_m3_1 w=2.086 l=2.086
-xunit4 top bottom sky130_fd_pr__cap_mim_m3_1 w=2.086 l=2.086
-xunit5 top bottom sky130_fd_pr__cap_mim_m3_1 w=2.086 l=2.086
-xunit6 top bottom sky130_fd_pr__cap_mim_m3_1 w=2.086 l=2.086
-xunit7 top bottom sky130_fd_pr__cap_mim_m3_1 w=2.086 l=2.086
-xunit8 top bottom sky130_fd_pr__cap_mim_m3_1 w=2.086 l=2.086
-xunit9 top bottom sky130_fd_pr__cap_mim_m3_1 w=2.086 l=2.086
-xunit10 top bottom sky130_fd_pr__cap_mim_m3_1 w=2.086 l=2.086
+xunit0 top bottom sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+xunit1 top bottom sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+xunit2 top bottom sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+xunit3 top bottom sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+xunit4 top bottom sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+xunit5 top bottom sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+xunit6 top bottom sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+xunit7 top bottom sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+xunit8 top bottom sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+xunit9 top bottom sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+xunit10 top bottom sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
 .ends mim_u2x11

@@ -1,0 +1,314 @@
+# caparray: every ratio-critical MiM unit of both stages, from the kit's
+# generator, placed in rows and wired by painted metal. Coordinates are in
+# Magic's internal units of 5 nm.
+
+set gds build/layout/caparray.gds
+drc off
+undo disable
+load caparray
+box 0 0 0 0
+
+# one generated cell per unit size, placed below as copies
+proc unit_cell {name side} {
+    set before [cellname list children caparray]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $side l $side
+    foreach cell [cellname list children caparray] {
+        if {[lsearch -exact $before $cell] < 0} {
+            set made $cell
+        }
+    }
+    select cell $name
+    delete
+    return $made
+}
+set cell(u1) [unit_cell unit1 6.92]
+set cell(u2) [unit_cell unit2 2.09]
+units internal
+snap internal
+
+proc rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc tag {name layer x y} {
+    box values $x $y $x $y
+    label $name c $layer
+}
+
+# Unit geometry relative to the generated cell's origin: via positions, a
+# vss m4 strip over the bottom plate between the top-plate patch and the
+# bottom contact, and the vss m4 shields right of and below each unit.
+# Pitches hold capm.2b and Magic's 1.34 um from capm to a neighbour's m3.
+array set geom {
+    u1,pitchx 1990   u1,pitchy 1920
+    u1,via2x {590 650}      u1,coverx {567 718}
+    u1,shieldx {934 1131}   u1,shieldy {780 1140}
+    u2,pitchx 1020   u2,pitchy 730
+    u2,via2x {120 180}      u2,coverx {84 235}
+    u2,shieldx {451 644}    u2,shieldy {297 433}
+}
+
+# Draw one block. Each row is a list {units straps}: units are "dummy" or
+# {top bottom offset}, where offset is the y of the unit's top-plate via
+# and of its bottom-plate track; straps adds top straps {net offset} that
+# no unit of the row uses. The top-plate buses (m4) stand on side topside,
+# the bottom-plate buses (m3) on the other side, in the order of tops and
+# bottoms.
+proc block {kind x0 y0 rows topside tops bottoms} {
+    global cell geom
+    set px $geom($kind,pitchx)
+    set py $geom($kind,pitchy)
+    lassign $geom($kind,shieldx) sx1 sx2
+    lassign $geom($kind,shieldy) sy1 sy2
+    lassign $geom($kind,via2x) vx1 vx2
+    lassign $geom($kind,coverx) cx1 cx2
+    set columns [llength [lindex $rows 0 0]]
+    set xlast [expr {$x0 + ($columns - 1) * $px}]
+    set ytop [expr {$y0 + ([llength $rows] - 1) * $py}]
+    set left [expr {$x0 + $sx1 - $px - 100}]
+    set right [expr {$xlast + $sx2 + 100}]
+
+    # top buses 300 wide on a 400 pitch, bottom buses 120 wide on 200
+    set i 0
+    foreach net $tops {
+        if {$topside eq "left"} {
+            set bus($net) [list [expr {$left - $i * 400 - 300}] [expr {$left - $i * 400}]]
+        } else {
+            set bus($net) [list [expr {$right + $i * 400}] [expr {$right + $i * 400 + 300}]]
+        }
+        incr i
+    }
+    set i 0
+    foreach net $bottoms {
+        if {$topside eq "left"} {
+            set bus($net) [list [expr {$right + $i * 200}] [expr {$right + $i * 200 + 120}]]
+        } else {
+            set bus($net) [list [expr {$left - $i * 200 - 120}] [expr {$left - $i * 200}]]
+        }
+        incr i
+    }
+
+    set r 0
+    foreach row $rows {
+        lassign $row units straps
+        set y [expr {$ytop - $r * $py}]
+        set tracks {}
+        set c 0
+        foreach unit $units {
+            set x [expr {$x0 + $c * $px}]
+            box values $x $y $x $y
+            getcell $cell($kind) child 0 0
+            if {$unit eq "dummy"} {
+                # both plates on the vss mesh
+                rect m4 [expr {$x + $sx1 - $px}] [expr {$y - $sy2}] [expr {$x + $sx2}] [expr {$y + $sy2}]
+            } else {
+                lassign $unit top bottom offset
+                set yv [expr {$y + $offset}]
+                rect via4 [expr {$x - 264}] [expr {$yv - 118}] [expr {$x - 28}] [expr {$yv + 118}]
+                rect via2 [expr {$x + $vx1}] [expr {$yv - 30}] [expr {$x + $vx2}] [expr {$yv + 30}]
+                rect m4 [expr {$x + $cx1}] [expr {$y - $sy2}] [expr {$x + $cx2}] [expr {$y + $sy2}]
+                lappend straps [list $top $offset]
+                lappend tracks [list $bottom $offset]
+            }
+            incr c
+        }
+
+        # top straps (m5) over the whole row, bottom tracks (m2) under it
+        foreach strap [lsort -unique $straps] {
+            lassign $strap net offset half
+            set ys [expr {$y + $offset}]
+            lassign $bus($net) bx1 bx2
+            set bx [expr {($bx1 + $bx2) / 2}]
+            rect via4 [expr {$bx - 118}] [expr {$ys - 118}] [expr {$bx + 118}] [expr {$ys + 118}]
+            if {$half eq ""} {
+                if {$topside eq "left"} {
+                    rect m5 $bx1 [expr {$ys - 160}] $xlast [expr {$ys + 160}]
+                } else {
+                    rect m5 $x0 [expr {$ys - 160}] $bx2 [expr {$ys + 160}]
+                }
+                continue
+            }
+            # the net up to the middle column gap, vss from there on, tied
+            # to the outer dummy
+            set xm [expr {$x0 + ($columns / 2 - 1) * $px + ($sx1 + $sx2) / 2}]
+            rect m5 $bx1 [expr {$ys - 160}] [expr {$xm - 160}] [expr {$ys + 160}]
+            rect m5 [expr {$xm + 160}] [expr {$ys - 160}] $xlast [expr {$ys + 160}]
+            rect via4 [expr {$xlast - 118}] [expr {$ys - 118}] [expr {$xlast + 118}] [expr {$ys + 118}]
+        }
+        foreach track [lsort -unique $tracks] {
+            lassign $track net offset
+            set yt [expr {$y + $offset}]
+            lassign $bus($net) bx1 bx2
+            if {$topside eq "left"} {
+                rect m2 $x0 [expr {$yt - 50}] $bx2 [expr {$yt + 50}]
+            } else {
+                rect m2 $bx1 [expr {$yt - 50}] $xlast [expr {$yt + 50}]
+            }
+            set bx [expr {($bx1 + $bx2) / 2}]
+            rect via2 [expr {$bx - 30}] [expr {$yt - 30}] [expr {$bx + 30}] [expr {$yt + 30}]
+        }
+        incr r
+    }
+
+    # vss mesh (m4) between columns and between rows
+    for {set c 0} {$c < $columns - 1} {incr c} {
+        set x [expr {$x0 + $c * $px}]
+        rect m4 [expr {$x + $sx1}] [expr {$y0 - $sy2}] [expr {$x + $sx2}] [expr {$ytop + $sy2}]
+    }
+    for {set r 0} {$r < [llength $rows] - 1} {incr r} {
+        set y [expr {$ytop - $r * $py}]
+        rect m4 [expr {$x0 + $sx1 - $px}] [expr {$y - $sy2}] [expr {$xlast + $sx2}] [expr {$y - $sy1}]
+        if {$kind eq "u1"} {
+            # m5 between the two-strap rows, so a strap reaches no other row
+            set ym [expr {$y - $py / 2}]
+            rect m5 $x0 [expr {$ym - 160}] $xlast [expr {$ym + 160}]
+            foreach x [list $x0 $xlast] {
+                rect via4 [expr {$x - 118}] [expr {$ym - 118}] [expr {$x + 118}] [expr {$ym + 118}]
+            }
+        }
+    }
+
+    # buses with their pins at the upper end
+    foreach net $tops {
+        lassign $bus($net) bx1 bx2
+        rect m4 $bx1 [expr {$y0 - 200}] $bx2 [expr {$ytop + 200}]
+        tag $net m4 [expr {($bx1 + $bx2) / 2}] [expr {$ytop + 100}]
+    }
+    foreach net $bottoms {
+        lassign $bus($net) bx1 bx2
+        rect m3 $bx1 [expr {$y0 - 200}] $bx2 [expr {$ytop + 200}]
+        tag $net m3 [expr {($bx1 + $bx2) / 2}] [expr {$ytop + 100}]
+    }
+    return [list $left $right]
+}
+
+# A row of count units of one capacitor side between outer dummies, the
+# unused places split as dummies at both ends. Every via is on the upper
+# strap. The lower strap is the same net over the left half of the row and
+# vss over the right half, so that half the units have a second strap that
+# transfers with them, as in the trio rows.
+proc plain_row {width cap side count} {
+    set spare [expr {$width - $count}]
+    set units [list dummy]
+    for {set i 0} {$i < $width} {incr i} {
+        if {$i < $spare / 2 || $i >= $width - ($spare - $spare / 2)} {
+            lappend units dummy
+        } else {
+            lappend units [list ${cap}${side}_t ${cap}${side}_b 320]
+        }
+    }
+    lappend units dummy
+    return [list $units [list [list ${cap}${side}_t -320 half]]]
+}
+
+# A row of dummies, with straps of nets from the other summing node than
+# its neighbour rows, so that the neighbours see the same couplings as
+# inner rows do.
+proc dummy_row {width nets} {
+    return [list [lrepeat [expr {$width + 2}] dummy] $nets]
+}
+
+# Stage 1, U1, 24 wide. Each row holds units whose top plates join one
+# summing node in ph2 (C_fbp joins the other node than C_fbe and C_fbo),
+# and the rows alternate between the nodes. A row has two straps, at +320
+# and -320. The feedback trio takes three row types a node, each two of
+# C_fbp, C_fbe and C_fbo interleaved unit by unit and mirrored about the
+# middle: each capacitor then has half its units beside a strap that
+# transfers with it, as the strap of C_fbe or C_fbo floats in the cycle
+# that it holds.
+proc trio_row {first second} {
+    set half {}
+    for {set i 0} {$i < 6} {incr i} {
+        lappend half $first $second
+    }
+    set units [list dummy]
+    foreach name [concat $half [lreverse $half]] {
+        set offset [expr {$name eq $first ? 320 : -320}]
+        lappend units [list ${name}_t ${name}_b $offset]
+    }
+    lappend units dummy
+    return [list $units {}]
+}
+set stage1 {}
+lappend stage1 [dummy_row 24 {}]
+lappend stage1 [plain_row 24 s1 p 18]
+lappend stage1 [plain_row 24 s1 n 18]
+lappend stage1 [dummy_row 24 {}]
+foreach pair {{fbpp fben} {fbep fbop} {fbpp fbon} {fbpn fbop} {fben fbon} {fbpn fbep}} {
+    lappend stage1 [trio_row {*}$pair]
+}
+lappend stage1 [dummy_row 24 {}]
+foreach {side count} {p 24 n 18 p 24 n 24 p 24 n 24 p 18 n 24} {
+    lappend stage1 [plain_row 24 i1 $side $count]
+}
+lappend stage1 [dummy_row 24 {}]
+
+# Stage 2, U2, 11 wide, one capacitor side a row with its strap in the
+# middle. Rows alternate p and n sides, so they alternate summing nodes.
+# The row types are spread evenly down the block; C_h's odd unit count
+# leaves one row of 10 on each side.
+array set rows_per_side {v2 15 da 6 db 6 i2 4 h 4 x2 3}
+set types {v2 da db i2 h x2}
+foreach type $types {
+    set used($type) 0
+}
+set stage2 {}
+lappend stage2 [dummy_row 11 {{i2n_t 0}}]
+for {set slot 0} {$slot < 38} {incr slot} {
+    set best ""
+    foreach type $types {
+        set lag [expr {$rows_per_side($type) * ($slot + 1) / 38.0 - $used($type)}]
+        if {$best eq "" || $lag > $bestlag + 1e-9} {
+            set best $type
+            set bestlag $lag
+        }
+    }
+    incr used($best)
+    set count [expr {$best eq "h" && $used($best) == 3 ? 10 : 11}]
+    foreach side {p n} {
+        set units [list dummy]
+        for {set i 0} {$i < 11} {incr i} {
+            if {$count < 11 && $i == ($side eq "p" ? 0 : 10)} {
+                lappend units dummy
+            } else {
+                lappend units [list ${best}${side}_t ${best}${side}_b 0]
+            }
+        }
+        lappend units dummy
+        lappend stage2 [list $units {}]
+    }
+}
+lappend stage2 [dummy_row 11 {{i2p_t 0}}]
+
+# Stage 1 on the left with its top buses outside, stage 2 mirrored on the
+# right, so the two banks of bottom-plate buses meet in the middle.
+set tops1 {}
+set bottoms1 {}
+foreach cap {s1 fbp fbe fbo i1} {
+    foreach side {p n} {
+        lappend tops1 ${cap}${side}_t
+        lappend bottoms1 ${cap}${side}_b
+    }
+}
+set tops2 {}
+set bottoms2 {}
+foreach cap {x2 v2 da db h i2} {
+    foreach side {p n} {
+        lappend tops2 ${cap}${side}_t
+        lappend bottoms2 ${cap}${side}_b
+    }
+}
+lassign [block u1 6000 0 $stage1 left $tops1 $bottoms1] left1 right1
+set x2 [expr {$right1 + 10 * 200 + 400 + 12 * 200 + 669}]
+lassign [block u2 $x2 0 $stage2 right $tops2 $bottoms2] left2 right2
+
+# join the two vss meshes across the bus banks, inside the bottom dummy rows
+rect m4 [expr {$right1 - 100 - 1131}] -400 [expr {$left2 + 100 + 569}] 400
+tag vss m4 [expr {($right1 + $left2) / 2}] 0
+
+select top cell
+puts "caparray: [box values]"
+file mkdir [file dirname $gds]
+gds write $gds
+quit -noprompt
