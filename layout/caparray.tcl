@@ -38,15 +38,17 @@ proc tag {name layer x y} {
 
 # Unit geometry relative to the generated cell's origin: via positions, a
 # vss m4 strip over the bottom plate between the top-plate patch and the
-# bottom contact, and the vss m4 shields right of and below each unit.
-# Pitches hold capm.2b and Magic's 1.34 um from capm to a neighbour's m3.
+# bottom contact, and the vss m4 shields right of and below each unit. The
+# top-plate via4 stands on a pad left of the patch, because Magic does not
+# stack via4 on the MiM contact. Pitches hold capm.2b, Magic's 1.34 um from
+# capm to a neighbour's m3, and 0.5 um from the wide vss m4.
 array set geom {
-    u1,pitchx 1990   u1,pitchy 1920
-    u1,via2x {590 650}      u1,coverx {567 718}
-    u1,shieldx {934 1131}   u1,shieldy {780 1140}
-    u2,pitchx 1020   u2,pitchy 730
-    u2,via2x {120 180}      u2,coverx {84 235}
-    u2,shieldx {451 644}    u2,shieldy {297 433}
+    u1,pitchx 2200   u1,pitchy 1920
+    u1,padx {-1036 -799}    u1,via2x {590 650}      u1,coverx {607 678}
+    u1,shieldx {974 1064}   u1,shieldy {820 1100}
+    u2,pitchx 1220   u2,pitchy 740
+    u2,padx {-553 -316}     u2,via2x {120 180}      u2,coverx {124 195}
+    u2,shieldx {491 567}    u2,shieldy {337 403}
 }
 
 # Draw one block. Each row is a list {units straps}: units are "dummy" or
@@ -63,6 +65,7 @@ proc block {kind x0 y0 rows topside tops bottoms} {
     lassign $geom($kind,shieldy) sy1 sy2
     lassign $geom($kind,via2x) vx1 vx2
     lassign $geom($kind,coverx) cx1 cx2
+    lassign $geom($kind,padx) ax1 ax2
     set columns [llength [lindex $rows 0 0]]
     set xlast [expr {$x0 + ($columns - 1) * $px}]
     set ytop [expr {$y0 + ([llength $rows] - 1) * $py}]
@@ -99,13 +102,19 @@ proc block {kind x0 y0 rows topside tops bottoms} {
             set x [expr {$x0 + $c * $px}]
             box values $x $y $x $y
             getcell $cell($kind) child 0 0
-            if {$unit eq "dummy"} {
+            if {$unit eq "dummy" && $c > 0 && $c < $columns - 1 && [llength [lsearch -all -exact $units dummy]] < $columns} {
+                # A dummy among units: both plates on the mesh, clear of the
+                # column shields, whose joints Magic's wide-metal rule
+                # (met4.5a) refuses within 0.4 um of a wide plate.
+                rect m4 [expr {$x + $sx2 - $px + 100}] [expr {$y - $sy2}] [expr {$x + $sx1 - 100}] [expr {$y + $sy2}]
+            } elseif {$unit eq "dummy"} {
                 # both plates on the vss mesh
                 rect m4 [expr {$x + $sx1 - $px}] [expr {$y - $sy2}] [expr {$x + $sx2}] [expr {$y + $sy2}]
             } else {
                 lassign $unit top bottom offset
                 set yv [expr {$y + $offset}]
-                rect via4 [expr {$x - 264}] [expr {$yv - 118}] [expr {$x - 28}] [expr {$yv + 118}]
+                rect m4 [expr {$x + $ax1}] [expr {$yv - 118}] [expr {$x + $ax2}] [expr {$yv + 118}]
+                rect via4 [expr {$x + $ax1}] [expr {$yv - 118}] [expr {$x + $ax2 - 1}] [expr {$yv + 118}]
                 rect via2 [expr {$x + $vx1}] [expr {$yv - 30}] [expr {$x + $vx2}] [expr {$yv + 30}]
                 rect m4 [expr {$x + $cx1}] [expr {$y - $sy2}] [expr {$x + $cx2}] [expr {$y + $sy2}]
                 lappend straps [list $top $offset]
@@ -133,8 +142,8 @@ proc block {kind x0 y0 rows topside tops bottoms} {
             # to the outer dummy
             set xm [expr {$x0 + ($columns / 2 - 1) * $px + ($sx1 + $sx2) / 2}]
             rect m5 $bx1 [expr {$ys - 160}] [expr {$xm - 160}] [expr {$ys + 160}]
-            rect m5 [expr {$xm + 160}] [expr {$ys - 160}] $xlast [expr {$ys + 160}]
-            rect via4 [expr {$xlast - 118}] [expr {$ys - 118}] [expr {$xlast + 118}] [expr {$ys + 118}]
+            rect m5 [expr {$xm + 160}] [expr {$ys - 160}] [expr {$xlast + 800}] [expr {$ys + 160}]
+            rect via4 [expr {$xlast + 540}] [expr {$ys - 118}] [expr {$xlast + 776}] [expr {$ys + 118}]
         }
         foreach track [lsort -unique $tracks] {
             lassign $track net offset
@@ -162,7 +171,7 @@ proc block {kind x0 y0 rows topside tops bottoms} {
         if {$kind eq "u1"} {
             # m5 between the two-strap rows, so a strap reaches no other row
             set ym [expr {$y - $py / 2}]
-            rect m5 $x0 [expr {$ym - 160}] $xlast [expr {$ym + 160}]
+            rect m5 [expr {$x0 - 200}] [expr {$ym - 160}] [expr {$xlast + 200}] [expr {$ym + 160}]
             foreach x [list $x0 $xlast] {
                 rect via4 [expr {$x - 118}] [expr {$ym - 118}] [expr {$x + 118}] [expr {$ym + 118}]
             }
@@ -180,7 +189,7 @@ proc block {kind x0 y0 rows topside tops bottoms} {
         rect m3 $bx1 [expr {$y0 - 200}] $bx2 [expr {$ytop + 200}]
         tag $net m3 [expr {($bx1 + $bx2) / 2}] [expr {$ytop + 100}]
     }
-    return [list $left $right]
+    return [list $x0 $xlast $left $right]
 }
 
 # A row of count units of one capacitor side between outer dummies, the
@@ -299,12 +308,12 @@ foreach cap {x2 v2 da db h i2} {
         lappend bottoms2 ${cap}${side}_b
     }
 }
-lassign [block u1 6000 0 $stage1 left $tops1 $bottoms1] left1 right1
-set x2 [expr {$right1 + 10 * 200 + 400 + 12 * 200 + 669}]
-lassign [block u2 $x2 0 $stage2 right $tops2 $bottoms2] left2 right2
+lassign [block u1 6000 0 $stage1 left $tops1 $bottoms1] first1 last1 left1 right1
+set first2 [expr {$right1 + 10 * 200 + 400 + 12 * 200 + 100 + $geom(u2,pitchx) - [lindex $geom(u2,shieldx) 0]}]
+lassign [block u2 $first2 0 $stage2 right $tops2 $bottoms2] first2 last2 left2 right2
 
 # join the two vss meshes across the bus banks, inside the bottom dummy rows
-rect m4 [expr {$right1 - 100 - 1131}] -400 [expr {$left2 + 100 + 569}] 400
+rect m4 $last1 -300 $first2 300
 tag vss m4 [expr {($right1 + $left2) / 2}] 0
 
 select top cell

@@ -111,7 +111,7 @@ switch -- $bench {
         figure settle_ns [expr {1e9 * $settle}]
     }
     capratio {
-        # capacitances in pF by name, as the deck wrote them
+        # capacitances in pF from charge transfer, as the deck wrote them
         set caps [mash::read_caps [file join [environment SIGNOFF_DIR] caps.txt]]
         figure ratio_error_pct [mash::ratio_error $caps {i2 h} {i2} 1.977]
         set trio {}

@@ -148,5 +148,43 @@ test post-8 {capratio picks the worse side of the feedback trio} -body {
     format %.4f [figure_of [post_run $folder capratio] fb_trio_error_pct]
 } -cleanup {file delete -force $folder} -result -0.0999
 
+# caps.txt as the capratio deck writes it, from unit counts and one
+# relative error a capacitor side
+proc write_caps {folder errors} {
+    set handle [open [file join $folder caps.txt] w]
+    foreach {name units} {s1 18 fbp 24 fbe 24 fbo 24 i1 90 x2 3.3 v2 16.5 da 6.6 db 6.6 h 4.3 i2 4.4} {
+        foreach side {p n} {
+            set value [expr {$units * 0.1}]
+            if {[dict exists $errors $name$side]} {
+                set value [expr {$value * (1.0 + [dict get $errors $name$side])}]
+            }
+            puts $handle "$name$side $value"
+        }
+    }
+    close $handle
+}
+
+test post-9 {capratio reads each ratio of known errors, sign included} -body {
+    set folder [run_folder]
+    write_caps $folder {s1n -0.003 dap 0.01 x2p 0.002 hn 0.02 v2n -0.004 fben 0.0004}
+    set output [post_run $folder capratio]
+    set figures {}
+    foreach name {ratio_error_pct fb_trio_error_pct fb_s1_error_pct dac2_i2_error_pct v2_dac2_error_pct s1_i1_error_pct x2_i2_error_pct} {
+        lappend figures [format %.4f [figure_of $output $name]]
+    }
+    set figures
+} -cleanup {file delete -force $folder} -result {1.0024 0.0400 0.3410 1.0000 -0.9901 -0.3000 0.2000}
+
+test post-10 {capratio fails on a capacitance of the wrong sign} -body {
+    set folder [run_folder]
+    write_caps $folder {hp -2.0}
+    post_run $folder capratio
+} -cleanup {file delete -force $folder} -returnCodes error -match glob -result {*not a name and a positive capacitance*}
+
+test post-11 {capratio fails without its record} -body {
+    set folder [run_folder]
+    post_run $folder capratio
+} -cleanup {file delete -force $folder} -returnCodes error -match glob -result {*no capacitance file*}
+
 cleanupTests
 file delete -force $scratch
