@@ -93,20 +93,16 @@ alter rfbep resistance = 1e12
 alter rfben resistance = 1e12
 alter rfbop resistance = 1m
 alter rfbon resistance = 1m
-foreach b fbop
-  alter vb$b acmag = 1
-  ac lin 1 1meg 1meg
-  let c = (imag(i(vsumn)) - imag(i(vsump)))*scale
-  echo "$b $&c" >> caps.txt
-  alter vb$b acmag = 0
-end
-foreach b fbon
-  alter vb$b acmag = 1
-  ac lin 1 1meg 1meg
-  let c = (imag(i(vsump)) - imag(i(vsumn)))*scale
-  echo "$b $&c" >> caps.txt
-  alter vb$b acmag = 0
-end
+alter vbfbop acmag = 1
+ac lin 1 1meg 1meg
+let c = (imag(i(vsumn)) - imag(i(vsump)))*scale
+echo "fbop $&c" >> caps.txt
+alter vbfbop acmag = 0
+alter vbfbon acmag = 1
+ac lin 1 1meg 1meg
+let c = (imag(i(vsump)) - imag(i(vsumn)))*scale
+echo "fbon $&c" >> caps.txt
+alter vbfbon acmag = 0
 
 * C_fbp gives in both cycles: the mean of the two
 alter vbfbpp acmag = 1

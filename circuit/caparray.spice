@@ -5,7 +5,7 @@
 * Every capacitor is whole units, each unit its own instance so that it
 * draws its own mismatch. Pin _t is the top plate (capm), which goes to a
 * summing node or comparator input; _b is the bottom plate (metal3).
-* vss holds only the dummy units and shields of the drawn array.
+* vss holds the dummy units and the shields of the drawn array.
 
 * C_s1, 18 U1 per side
 xs1p0 s1p_t s1p_b mim_u1x6
@@ -183,6 +183,59 @@ xi2n1 i2n_t i2n_b mim_u2x11
 xi2n2 i2n_t i2n_b mim_u2x11
 xi2n3 i2n_t i2n_b mim_u2x11
 
+
+* Dummies of the drawn array, both plates on vss: 160 U1 around and between
+* the stage-1 groups, 180 U2 around stage 2 and in its two short C_h rows
+xdu1_0 vss vss mim_u1x6
+xdu1_1 vss vss mim_u1x6
+xdu1_2 vss vss mim_u1x6
+xdu1_3 vss vss mim_u1x6
+xdu1_4 vss vss mim_u1x6
+xdu1_5 vss vss mim_u1x6
+xdu1_6 vss vss mim_u1x6
+xdu1_7 vss vss mim_u1x6
+xdu1_8 vss vss mim_u1x6
+xdu1_9 vss vss mim_u1x6
+xdu1_10 vss vss mim_u1x6
+xdu1_11 vss vss mim_u1x6
+xdu1_12 vss vss mim_u1x6
+xdu1_13 vss vss mim_u1x6
+xdu1_14 vss vss mim_u1x6
+xdu1_15 vss vss mim_u1x6
+xdu1_16 vss vss mim_u1x6
+xdu1_17 vss vss mim_u1x6
+xdu1_18 vss vss mim_u1x6
+xdu1_19 vss vss mim_u1x6
+xdu1_20 vss vss mim_u1x6
+xdu1_21 vss vss mim_u1x6
+xdu1_22 vss vss mim_u1x6
+xdu1_23 vss vss mim_u1x6
+xdu1_24 vss vss mim_u1x6
+xdu1_25 vss vss mim_u1x6
+xdu1u0 vss vss mim_u1
+xdu1u1 vss vss mim_u1
+xdu1u2 vss vss mim_u1
+xdu1u3 vss vss mim_u1
+xdu2_0 vss vss mim_u2x11
+xdu2_1 vss vss mim_u2x11
+xdu2_2 vss vss mim_u2x11
+xdu2_3 vss vss mim_u2x11
+xdu2_4 vss vss mim_u2x11
+xdu2_5 vss vss mim_u2x11
+xdu2_6 vss vss mim_u2x11
+xdu2_7 vss vss mim_u2x11
+xdu2_8 vss vss mim_u2x11
+xdu2_9 vss vss mim_u2x11
+xdu2_10 vss vss mim_u2x11
+xdu2_11 vss vss mim_u2x11
+xdu2_12 vss vss mim_u2x11
+xdu2_13 vss vss mim_u2x11
+xdu2_14 vss vss mim_u2x11
+xdu2_15 vss vss mim_u2x11
+xdu2u0 vss vss mim_u2
+xdu2u1 vss vss mim_u2
+xdu2u2 vss vss mim_u2
+xdu2u3 vss vss mim_u2
 .ends caparray
 
 * U1 = 100 fF: (6.92 + 0.15 um)^2 at 2 fF/um^2, on the 5 nm grid

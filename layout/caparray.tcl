@@ -54,7 +54,9 @@ array set geom {
 # Draw one block. Each row is a list {units straps}: units are "dummy" or
 # {top bottom offset}, where offset is the y of the unit's top-plate via
 # and of its bottom-plate track; straps adds top straps {net offset} that
-# no unit of the row uses. The top-plate buses (m4) stand on side topside,
+# no unit of the row uses, or {net offset half}, which carries the net over
+# the left half of the row and vss over the right half. The top-plate
+# buses (m4) stand on side topside,
 # the bottom-plate buses (m3) on the other side, in the order of tops and
 # bottoms.
 proc block {kind x0 y0 rows topside tops bottoms} {
@@ -211,9 +213,9 @@ proc plain_row {width cap side count} {
     return [list $units [list [list ${cap}${side}_t -320 half]]]
 }
 
-# A row of dummies, with straps of nets from the other summing node than
-# its neighbour rows, so that the neighbours see the same couplings as
-# inner rows do.
+# A row of dummies, with optional straps. In stage 2 these carry a net of
+# the other summing node than the next row, so that the outer rows see the
+# same neighbour strap as inner rows do.
 proc dummy_row {width nets} {
     return [list [lrepeat [expr {$width + 2}] dummy] $nets]
 }
