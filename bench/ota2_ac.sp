@@ -66,9 +66,41 @@ e3sp s3p 0 s2p 0 1
 e3sn s3n 0 s2n 0 1
 lcm3 s2a x3.cmfb 1e12
 
+* booster loop of the negative side: x4 in the same fixture as x1, its
+* booster output gn1 driven through vbx, so the loop is open there; x5 is a
+* replica whose inputs, outputs and folding node follow x4, so its own gn1,
+* loaded by its own cascode gate, clamp and load, gives the returned signal
+iref4 vdd iref4 {iref_dc}
+x4 vdd 0 s4p s4n o4p o4n iref4 vcm ph1 ph2 ota2
+xc4ip o4p s4n sky130_fd_pr__cap_mim_m3_1 w=14.68 l=14.68
+xc4in o4n s4p sky130_fd_pr__cap_mim_m3_1 w=14.68 l=14.68
+xc4sp s4p r4sp sky130_fd_pr__cap_mim_m3_1 w=43.44 l=43.44
+xc4sn s4n r4sn sky130_fd_pr__cap_mim_m3_1 w=43.44 l=43.44
+xsw4sp r4sp vdd vcm 0 sky130_fd_pr__nfet_03v3_nvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6
+xsw4sn r4sn vdd vcm 0 sky130_fd_pr__nfet_03v3_nvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6
+xl4p o4p 0 sky130_fd_pr__cap_mim_m3_1 w=18.56 l=18.56
+xl4n o4n 0 sky130_fd_pr__cap_mim_m3_1 w=18.56 l=18.56
+lb4p cmi s4p 1e12
+lb4n cmi s4n 1e12
+bcm4 s4 0 v = v(x4.vbr) + 20*((v(o4p)+v(o4n))/2 - {vcm})
+lcm4 s4 x4.cmfb 1e12
+bbx sx 0 v = v(x5.gn1)
+lbx sx sxa 1e12
+cbx sxa 0 1
+vbx x4.gn1 sxa dc 0 ac 0
+
+iref5 vdd iref5 {iref_dc}
+x5 vdd 0 s5p s5n o5p o5n iref5 vcm ph1 ph2 ota2
+e5op o5p 0 o4p 0 1
+e5on o5n 0 o4n 0 1
+e5sp s5p 0 s4p 0 1
+e5sn s5n 0 s4n 0 1
+e5fn x5.foldn 0 x4.foldn 0 1
+lcm5 x4.cmfb x5.cmfb 1e12
+
 .control
 set num_threads=1
-save ap an bp bn sp sn vmp#branch vmn#branch vxp#branch vxn#branch x2.cmfb x3.cmfb
+save ap an bp bn sp sn vmp#branch vmn#branch vxp#branch vxn#branch x2.cmfb x3.cmfb x4.gn1 x5.gn1
 op
 ac dec 40 10 3g
 let tv = -(v(ap)-v(an))/(v(bp)-v(bn))
@@ -102,5 +134,22 @@ echo "loop_gain_db = $&loop_gain_db"
 echo "cm_loop_gain_db = $&cm_loop_gain_db"
 echo "ugf_hz = $&ugf"
 echo "cm_ugf_hz = $&cm_ugf"
+
+* booster loop, a third run with only vbx driven
+alter @izp[acmag] = 0
+alter @izn[acmag] = 0
+alter @vcmx[acmag] = 0
+alter @vbx[acmag] = 1
+ac dec 40 10 3g
+let tb = -v(x5.gn1)/v(x4.gn1)
+let bdb = db(tb)
+let bph = 180*cph(tb)/pi
+meas ac booster_loop_gain_db find bdb at=10
+meas ac booster_ugf when bdb=0
+meas ac bph_u find bph at=booster_ugf
+let booster_pm_deg = 180 + bph_u
+echo "booster_pm_deg = $&booster_pm_deg"
+echo "booster_loop_gain_db = $&booster_loop_gain_db"
+echo "booster_ugf_hz = $&booster_ugf"
 .endc
 .end

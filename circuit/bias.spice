@@ -64,8 +64,8 @@ xmref vref vref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=1
 xmib x vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 m=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 40 uA: sets the pull-up slew to 1 mV/ns on 40 pF
 xmfol x vin vcmi vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ eight replicas at the replica's density
 xmsh vcmi x vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ Vgs near 0.8 V keeps xmfol saturated at ff_hot
-xrdamp x xd vss sky130_fd_pr__res_high_po w=1 l=90 $ 30 kohm damps the follower loop
-xcdamp xd vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF puts the zero at 5 MHz, below the loop's ringing
+xrdamp x xd vss sky130_fd_pr__res_high_po w=1 l=45 $ 15 kohm damps the follower loop
+xcdamp xd vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 2.9 pF puts the zero at 3.7 MHz; 45 deg or more at every corner needs both
 
 * decoupling
 xmcap vss vcmi vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 m=80 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 20 pF at 0.46..0.55 V, every corner
