@@ -23,5 +23,11 @@ layout-caparray:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/caparray.tcl < /dev/null > build/caparray.magic.log 2>&1 || (tail -20 build/caparray.magic.log; false)
 	test -s build/layout/caparray.gds
 
+# each block's shortest bench at the crossed corners, once and outside CI;
+# the tables land in build/signoff/crossed.sim.*/spec/table.md
+CROSSED := ota1_ac ota2_ac vcmi_ac bias_start switch_ron capratio ota1_settle
+crossed:
+	for bench in $(CROSSED); do signoff sim crossed/crossed.toml $$bench || exit 1; done
+
 clean:
 	rm -rf build
