@@ -1,5 +1,5 @@
 * Two-phase non-overlapping clock generator with even/odd qualifiers
-.subckt clockgen vdd vss clk rst ph1 ph1b ph1d ph1db ph2 ph2b ph1e ph1de ph1o ph1do ph2e ph2o dac1 dac2 stb1 stb2
+.subckt clockgen vdd vss clk rst ph1 ph1b ph1d ph1db ph2 ph2b ph2l ph2w ph1e ph1de ph1o ph1do ph2e ph2o dac1 dac2 stb1 stb2
 
 * input buffer
 xin0 clk c0n vdd vss clockgen_inv wn=2 wp=5 $ light load on the kit inverter
@@ -11,12 +11,15 @@ xin1 c0n c0 vdd vss clockgen_inv wn=4 wp=10 $ drives the ph1 gates and five cell
 * form one chain, the rising-edge events another. Times are at tt.
 
 * after clk falls
+* The strobes end with the DAC windows. Cleared when clk rose, 7 ns before ph2
+* ended, the comparators' reset kicked vcm by 6 mV through the adders, and v2
+* was still 0.4 mV short of its value when the top plates opened.
 xda c0 c0 ta tan vdd vss clockgen_delay length=34 cw=1 wn=1 wp=2.5 $ ends ph1d about 1 ns after ph1
 xdq tan te tq tqn vdd vss clockgen_delay length=72 cw=2 wn=2 wp=5 $ ph2 rises 3 ns after clk
-xds1 tqn c0 c0 stb1 ts1n vdd vss clockgen_delay2 length=57 cw=2 wn=2 wp=5 $ stb1 1.4 ns after ph2, 0.14 pF
+xds1 tqn c0 td stb1 ts1n vdd vss clockgen_delay2 length=57 cw=2 wn=2 wp=5 $ stb1 1.4 ns after ph2, 0.14 pF
 xdd1 ts1n td dac1 td1n vdd vss clockgen_delay length=122 cw=2 wn=2 wp=5 $ dac1 2.5 ns after stb1, 0.14 pF
-xds2 td1n c0 c0 stb2 ts2n vdd vss clockgen_delay2 length=144 cw=2 wn=3 wp=7.5 $ stb2 3 ns after dac1, 0.21 pF
-xdd2 ts2n td dac2 td2n vdd vss clockgen_delay length=122 cw=2 wn=2 wp=5 $ dac2 2.5 ns after stb2, 0.14 pF
+xds2 td1n c0 td stb2 ts2n vdd vss clockgen_delay2 length=144 cw=2 wn=3 wp=7.5 $ stb2 3 ns after dac1, 0.21 pF
+xdd2 ts2n td dac2 td2n vdd vss clockgen_delay length=122 cw=2 wn=3 wp=7.5 $ dac2 2.5 ns after stb2, 0.2 pF
 
 * after clk rises
 * The DAC windows end after ph2, so that the DAC switches open only once the
@@ -33,6 +36,14 @@ xg2 tp ph1db vdd vss clockgen_inv wn=6 wp=12 $ same strength as the ph1 gate
 xo2 ph1db ph1d vdd vss clockgen_inv wn=24 wp=60 $ 1.5 pF within 0.5 ns at ss_cold
 xg3 tq ph2b vdd vss clockgen_inv wn=6 wp=12 $ same strength as the ph1 gate
 xo3 ph2b ph2 vdd vss clockgen_inv wn=24 wp=60 $ 1.5 pF within 0.5 ns at ss_cold
+
+* ph2l from dac2 to the end of ph2, ph2w from ph2 to the end of dac2
+* C_v2 and C_h give their charge in the DAC-2 window: their top plates on
+* ph2l, their bottom plates on ph2w, so the bottom plates open last.
+xg10 dac2 tq ph2lb vdd vss clockgen_nand2 wn=2 wp=2 $ drives one inverter
+xo10 ph2lb ph2l vdd vss clockgen_inv wn=4 wp=10 $ four top-plate switches, 0.1 pF
+xg11 tq dac2 ph2wb vdd vss clockgen_nor2 wn=2 wp=2 $ drives one inverter
+xo11 ph2wb ph2w vdd vss clockgen_inv wn=8 wp=20 $ four native switches, 0.3 pF
 
 * qualified phases
 xg4 tp c0 even ph1en vdd vss clockgen_nand3 wn=1 wp=1 $ unit gate
@@ -65,6 +76,8 @@ cwph2 ph2 vss 150f
 cwph1b ph1b vss 40f
 cwph1db ph1db vss 40f
 cwph2b ph2b vss 40f
+cwph2l ph2l vss 60f
+cwph2w ph2w vss 60f
 cwph1e ph1e vss 60f
 cwph1de ph1de vss 60f
 cwph1o ph1o vss 60f

@@ -2,7 +2,7 @@
 .subckt mash vdd vss inp inn vrefp vrefn vcm clk eco rst y1_0 y1_1 y2_0 y2_1 y2_2 y2_3
 
 * clocks and bias
-xclock vdd vss clk rst ph1 ph1b ph1d ph1db ph2 ph2b ph1e ph1de ph1o ph1do ph2e ph2o dac1 dac2 stb1 stb2 clockgen
+xclock vdd vss clk rst ph1 ph1b ph1d ph1db ph2 ph2b ph2l ph2w ph1e ph1de ph1o ph1do ph2e ph2o dac1 dac2 stb1 stb2 clockgen
 xbias vdd vss eco iota1 iota2 vcmi bias
 
 * integrators
@@ -18,7 +18,7 @@ xstage1 vdd vss inp inn vcm vcmi vrefp vrefn sp sn v1p v1n v2p v2n
 
 xstage2 vdd vss inp inn vcm vcmi vrefp vrefn s2p s2n v1p v1n v2p v2n
 + x2p_t x2p_b x2n_t x2n_b cvp_t cvp_b cvn_t cvn_b dap_t dap_b dan_t dan_b dbp_t dbp_b dbn_t dbn_b hp_t hp_b hn_t hn_b
-+ ph1 ph1d ph1db ph2 ph2b d1p d1pb d1n d1nb d1z
++ ph1 ph1d ph1db ph2 ph2b ph2l ph2w d1p d1pb d1n d1nb d1z l1p l1pb l1n l1nb l1z
 + dap dapb dan danb daz dbp dbpb dbn dbnb dbz rst
 + q2ap q2an q2bp q2bn q2cp q2cn q2dp q2dn stage2
 
@@ -32,8 +32,9 @@ xcmp2b vdd vss stb2 q2bp q2bn y2_1 y2_1b comparator
 xcmp2c vdd vss stb2 q2cp q2cn y2_2 y2_2b comparator
 xcmp2d vdd vss stb2 q2dp q2dn y2_3 y2_3b comparator
 
-* DAC 1 and the two halves of DAC 2
+* DAC 1, its copy for C_x2 in the DAC-2 window, and the two halves of DAC 2
 xdac1 vdd vss dac1 y1_0 y1_0b y1_1 y1_1b d1p d1pb d1n d1nb d1z dacdrv
+xdac1l vdd vss dac2 y1_0 y1_0b y1_1 y1_1b l1p l1pb l1n l1nb l1z dacdrv
 xdac2a vdd vss dac2 y2_1 y2_1b y2_2 y2_2b dap dapb dan danb daz dacdrv
 xdac2b vdd vss dac2 y2_0 y2_0b y2_3 y2_3b dbp dbpb dbn dbnb dbz dacdrv
 .ends mash

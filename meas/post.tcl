@@ -15,22 +15,76 @@ proc codes {name} {
     return [mash::read_codes [file join $folder $name] [environment SIGNOFF_VDD]]
 }
 
-# Waveform and clock of settle.txt, and the clock's high windows after the
-# first 25 periods, which hold the power-up reset and its settling
-proc settle_record {} {
-    lassign [mash::read_waves [file join [environment SIGNOFF_DIR] settle.txt] 2] times values clock
-    set all [mash::windows $times $clock [expr {[environment SIGNOFF_VDD] / 2.0}]]
-    if {[llength $all] < 27} {
-        error "only [llength $all] clock windows in the record"
-    }
-    set skip [expr {25 * ([lindex $all 1 0] - [lindex $all 0 0])}]
-    set windows {}
-    foreach window $all {
-        if {[lindex $window 0] >= $skip} {
-            lappend windows $window
+# End of the power-up reset: the first fall of rst below the threshold
+proc reset_end {times values threshold} {
+    set high 0
+    foreach time $times value $values {
+        if {$value >= $threshold} {
+            set high 1
+        } elseif {$high} {
+            return $time
         }
     }
-    return [list $times $values $windows]
+    error "rst never falls in the record"
+}
+
+# The settling record: both integrators' sides, ph1, ph2, rst and vcm. Cycles
+# count from the end of the power-up reset, whose length the drive sets, and
+# the first five after it are left out while the loop recovers.
+proc settle_record {} {
+    set names {v1p v1n v2p v2n ph1 ph2 rst vcm}
+    set waves [mash::read_waves [file join [environment SIGNOFF_DIR] settle.txt] [llength $names]]
+    set record [dict create times [lindex $waves 0]]
+    foreach name $names wave [lrange $waves 1 end] {
+        dict set record $name $wave
+    }
+    set times [dict get $record times]
+    set threshold [expr {[environment SIGNOFF_VDD] / 2.0}]
+
+    set ph1 [mash::windows $times [dict get $record ph1] $threshold]
+    if {[llength $ph1] < 2} {
+        error "only [llength $ph1] ph1 windows in the record"
+    }
+    set period [expr {[lindex $ph1 1 0] - [lindex $ph1 0 0]}]
+    set start [expr {[reset_end $times [dict get $record rst] $threshold] + 5 * $period}]
+    foreach phase {ph1 ph2} {
+        set kept {}
+        foreach window [mash::windows $times [dict get $record $phase] $threshold] {
+            if {[lindex $window 0] >= $start} {
+                lappend kept $window
+            }
+        }
+        if {[llength $kept] < 3} {
+            error "only [llength $kept] $phase windows after the reset"
+        }
+        dict set record $phase $kept
+    }
+    return $record
+}
+
+# Difference of two waveforms on the same times
+proc difference {a b} {
+    set result {}
+    foreach x $a y $b {
+        lappend result [expr {$x - $y}]
+    }
+    return $result
+}
+
+# What is left of an exponential approach at end, from its moves over the
+# last two spans. A tail that does not shrink is noise or ringing, and
+# counts its larger move.
+proc remaining {times values end span} {
+    set v0 [mash::value_at $times $values [expr {$end - 2 * $span}]]
+    set v1 [mash::value_at $times $values [expr {$end - $span}]]
+    set v2 [mash::value_at $times $values $end]
+    set first [expr {$v1 - $v0}]
+    set last [expr {$v2 - $v1}]
+    if {$first * $last > 0 && abs($last) < abs($first)} {
+        set ratio [expr {$last / $first}]
+        return [expr {abs($last) * $ratio / (1.0 - $ratio)}]
+    }
+    return [expr {max(abs($first), abs($last))}]
 }
 
 proc figure {name value} {
@@ -67,10 +121,14 @@ switch -- $bench {
         figure economy_error_pct_fs [expr {100.0 * ($level - [lindex $input end])}]
     }
     ota1_settle {
-        # the ph2 window with the largest step of v1, after the reset cycles
-        lassign [settle_record] times v1 windows
+        set record [settle_record]
+        set times [dict get $record times]
+        set v1 [difference [dict get $record v1p] [dict get $record v1n]]
+        set v2 [difference [dict get $record v2p] [dict get $record v2n]]
+
+        # OTA1: the ph2 window with the largest step of v1
         set largest ""
-        foreach window $windows {
+        foreach window [dict get $record ph2] {
             lassign $window rise fall
             set end [expr {$fall - 0.2e-9}]
             set step [expr {[mash::value_at $times $v1 $end] - [mash::value_at $times $v1 $rise]}]
@@ -78,37 +136,60 @@ switch -- $bench {
                 set largest [list $rise $end $step]
             }
         }
-        if {$largest eq ""} {
-            error "no ph2 window after the reset"
-        }
         lassign $largest rise end step
         figure step_mv [expr {1e3 * $step}]
         figure settle_ns [expr {1e9 * [mash::settle_time $times $v1 $rise $end [expr {1e-3 * abs($step)}]]}]
-    }
-    ota2_settle {
-        # every ph1 window: how far v2 ends from the value it held before the load
-        lassign [settle_record] times v2 clock_windows
-        set windows {}
+
+        # OTA2 in ph1: how far v2 ends from the value it held before the load
         set scale 0.0
-        foreach window $clock_windows {
-            lassign $window rise fall
-            set held [mash::value_at $times $v2 [expr {$rise - 0.3e-9}]]
-            set scale [expr {max($scale, abs($held))}]
-            lappend windows [list $rise [expr {$fall - 0.2e-9}] $held]
+        foreach window [dict get $record ph1] {
+            set scale [expr {max($scale, abs([mash::value_at $times $v2 [expr {[lindex $window 0] - 0.3e-9}]]))}]
         }
-        if {[llength $windows] == 0 || $scale == 0.0} {
-            error "no ph1 window with a held v2 after the reset"
+        if {$scale == 0.0} {
+            error "v2 is zero before every ph1 window"
         }
         set residual 0.0
         set settle 0.0
-        foreach window $windows {
-            lassign $window rise end held
+        foreach window [dict get $record ph1] {
+            lassign $window rise fall
+            set end [expr {$fall - 0.2e-9}]
+            set held [mash::value_at $times $v2 [expr {$rise - 0.3e-9}]]
             set residual [expr {max($residual, abs([mash::value_at $times $v2 $end] - $held))}]
             set settle [expr {max($settle, [mash::settle_time $times $v2 $rise $end [expr {1e-3 * $scale}]])}]
         }
-        figure v2_peak_mv [expr {1e3 * $scale}]
-        figure residual_pct [expr {100.0 * $residual / $scale}]
-        figure settle_ns [expr {1e9 * $settle}]
+        figure v2_largest_mv [expr {1e3 * $scale}]
+        figure v2_ph1_residual_pct [expr {100.0 * $residual / $scale}]
+        figure v2_ph1_settle_ns [expr {1e9 * $settle}]
+
+        # OTA2 in ph2: both sides against the rails, the common mode, and
+        # the part of each step still to come when ph2 ends
+        set high ""
+        set low ""
+        set common {}
+        set residual 0.0
+        set windows [dict get $record ph2]
+        set index 0
+        foreach time $times p [dict get $record v2p] n [dict get $record v2n] reference [dict get $record vcm] {
+            while {$index < [llength $windows] && $time > [lindex $windows $index 1]} {
+                incr index
+            }
+            if {$index == [llength $windows]} {
+                break
+            }
+            if {$time < [lindex $windows $index 0]} {
+                continue
+            }
+            set high [expr {$high eq "" ? max($p, $n) : max($high, $p, $n)}]
+            set low [expr {$low eq "" ? min($p, $n) : min($low, $p, $n)}]
+            lappend common [expr {($p + $n) / 2.0 - $reference}]
+        }
+        foreach window $windows {
+            set residual [expr {max($residual, [remaining $times $v2 [expr {[lindex $window 1] - 0.2e-9}] 3e-9])}]
+        }
+        figure v2_high_v $high
+        figure v2_low_v $low
+        figure v2_cm_mv [expr {1e3 * [mash::worst $common]}]
+        figure v2_ph2_residual_pct [expr {100.0 * $residual / $scale}]
     }
     capratio {
         # capacitances in pF by name, as the deck wrote them
@@ -132,6 +213,6 @@ switch -- $bench {
         figure x2_i2_error_pct [mash::ratio_error $caps x2 i2 0.75]
     }
     default {
-        error "usage: post.tcl dcstep|sine|offset|economy|ota1_settle|ota2_settle|capratio"
+        error "usage: post.tcl dcstep|sine|offset|economy|ota1_settle|capratio"
     }
 }

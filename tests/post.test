@@ -74,26 +74,62 @@ test post-3 {offset reads a known level in millivolts} -body {
     format %.3f [figure_of [post_run $folder offset] offset_mv]
 } -cleanup {file delete -force $folder} -result -50.000
 
-# settle.txt: 30 periods of 100 ns; the clock is high from 52 to 108 ns of
-# each period, and the waveform moves to a new level with tau = 5 ns at each
-# rise. The largest step falls after the first 25 periods.
-proc write_settle {path tau} {
+# settle.txt: 30 periods of 100 ns at 0.2 ns, with the columns v1p v1n v2p
+# v2n ph1 ph2 rst vcm. ph1 is high from 10 to 50 ns of each period, ph2 from
+# 52 to 108 ns, and rst until the given period. At each ph2 rise v1 moves to
+# a new level with tau, largest at period peak. At 67 ns v2 moves to its own
+# level with tau2; each ph1 pulls v2 40% towards zero, and it recovers with
+# 5 ns. v2's common mode is 50 mV low in ph1 of period 26 and 30 mV high from
+# 90 to 100 ns of the same period.
+proc v2_level {period} {
+    return [expr {$period == 27 ? 0.5 : 0.2 * (($period % 2) ? 1 : -1)}]
+}
+
+proc v2_at {time tau2} {
+    set period [expr {int(floor($time / 100e-9 + 1e-9))}]
+    set offset [expr {$time - $period * 100e-9}]
+    set owner [expr {$offset < 67e-9 ? $period - 1 : $period}]
+    set moved [expr {$time - ($owner * 100e-9 + 67e-9)}]
+    set v2 [expr {[v2_level $owner] + ([v2_level [expr {$owner - 1}]] - [v2_level $owner]) * exp(-$moved / $tau2)}]
+    if {$offset >= 10e-9 && $offset < 50e-9} {
+        set v2 [expr {$v2 * (1.0 - 0.4 * exp(-($offset - 10e-9) / 5e-9))}]
+    }
+    return $v2
+}
+
+proc write_settle {path tau {tau2 5e-9} {reset 20} {peak 27}} {
     set handle [open $path w]
     set level 0.0
     set previous 0.0
     set start 0.0
-    for {set i 0} {$i <= 30000} {incr i} {
-        set time [expr {$i * 1e-10}]
-        set phase [expr {$i % 1000}]
-        set period [expr {$i / 1000}]
-        if {$phase == 520} {
-            set previous [expr {$level}]
-            set level [expr {$period == 27 ? 0.4 : 0.1 * (($period % 2) ? 1 : -1)}]
+    for {set i 0} {$i <= 15000} {incr i} {
+        set time [expr {$i * 2e-10}]
+        set phase [expr {$i % 500}]
+        set period [expr {$i / 500}]
+        if {$phase == 260} {
+            set previous $level
+            set level [expr {$period == $peak ? 0.4 : 0.1 * (($period % 2) ? 1 : -1)}]
             set start $time
         }
-        set clock [expr {($phase >= 520 && $phase < 1080) || $phase < 80 ? 1.8 : 0.0}]
-        set value [expr {$level + ($previous - $level) * exp(-($time - $start) / $tau)}]
-        puts $handle [format "%.10e %.9e %.10e %.3f" $time $value $time $clock]
+        set v1 [expr {$level + ($previous - $level) * exp(-($time - $start) / $tau)}]
+        set v2 [v2_at $time $tau2]
+        set common 0.0
+        if {$period == 26 && $phase >= 50 && $phase < 250} {
+            set common -0.05
+        }
+        if {$period == 26 && $phase >= 450} {
+            set common 0.03
+        }
+
+        set ph1 [expr {$phase >= 50 && $phase < 250 ? 1.8 : 0.0}]
+        set ph2 [expr {$phase >= 260 || $phase < 40 ? 1.8 : 0.0}]
+        set rst [expr {$period < $reset ? 1.8 : 0.0}]
+        set row {}
+        foreach value [list [expr {0.9 + $v1 / 2}] [expr {0.9 - $v1 / 2}] \
+                [expr {0.9 + $common + $v2 / 2}] [expr {0.9 + $common - $v2 / 2}] $ph1 $ph2 $rst 0.9] {
+            lappend row [format %.10e $time] [format %.9e $value]
+        }
+        puts $handle [join $row " "]
     }
     close $handle
 }
@@ -113,6 +149,83 @@ test post-5 {a waveform with twice the time constant settles twice as late} -bod
     set long [figure_of [post_run $folder ota1_settle] settle_ns]
     expr {abs($long / $short - 2.0) < 0.05}
 } -cleanup {file delete -force $folder} -result 1
+
+test post-5a {the record starts five periods after the reset, wherever it ends} -body {
+    set folder [run_folder]
+    write_settle [file join $folder settle.txt] 5e-9 5e-9 10 17
+    set early [figure_of [post_run $folder ota1_settle] step_mv]
+    write_settle [file join $folder settle.txt] 5e-9 5e-9 20 17
+    set late [figure_of [post_run $folder ota1_settle] step_mv]
+    list [format %.0f $early] [format %.0f $late]
+} -cleanup {file delete -force $folder} -result {500 200}
+
+# The ph1 windows after the reset run from 9.9 to 49.9 ns of periods 25 to
+# 29 (crossings between samples), so v2 is held at 9.6 ns and read at 49.7 ns.
+# The largest ph2 step is 0.7 V, 40.65 ns before the window's last point.
+test post-5b {ota1_settle reads v2 in both phases} -body {
+    set folder [run_folder]
+    write_settle [file join $folder settle.txt] 5e-9
+    set output [post_run $folder ota1_settle]
+    set scale 0.0
+    set residual 0.0
+    for {set period 25} {$period < 30} {incr period} {
+        set held [v2_at [expr {$period * 100e-9 + 9.6e-9}] 5e-9]
+        set end [v2_at [expr {$period * 100e-9 + 49.7e-9}] 5e-9]
+        set scale [expr {max($scale, abs($held))}]
+        set residual [expr {max($residual, abs($end - $held))}]
+    }
+    set ph1 [expr {100.0 * $residual / $scale}]
+    set ph2 [expr {100.0 * 0.7 * exp(-40.65 / 5.0) / $scale}]
+    list [expr {abs([figure_of $output v2_largest_mv] - 1e3 * $scale) < 0.01}] \
+        [expr {abs([figure_of $output v2_ph1_residual_pct] / $ph1 - 1.0) < 0.02}] \
+        [expr {abs([figure_of $output v2_ph2_residual_pct] / $ph2 - 1.0) < 0.02}] \
+        [format %.3f [figure_of $output v2_high_v]] [format %.3f [figure_of $output v2_low_v]] \
+        [format %.1f [figure_of $output v2_cm_mv]]
+} -cleanup {file delete -force $folder} -result {1 1 1 1.150 0.650 30.0}
+
+test post-5c {a slower second integrator leaves more than twice the ph2 residual} -body {
+    set folder [run_folder]
+    write_settle [file join $folder settle.txt] 5e-9 5e-9
+    set fast [figure_of [post_run $folder ota1_settle] v2_ph2_residual_pct]
+    write_settle [file join $folder settle.txt] 5e-9 10e-9
+    set slow [figure_of [post_run $folder ota1_settle] v2_ph2_residual_pct]
+    set expected [expr {100.0 * 0.7 * exp(-40.65 / 10.0) / 0.5}]
+    list [expr {$slow > 2 * $fast}] [expr {abs($slow / $expected - 1.0) < 0.05}]
+} -cleanup {file delete -force $folder} -result {1 1}
+
+test post-5d {ota1_settle fails on a record without its last column} -body {
+    set folder [run_folder]
+    write_settle [file join $folder settle.txt] 5e-9
+    set handle [open [file join $folder settle.txt]]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set handle [open [file join $folder settle.txt] w]
+    foreach line $lines {
+        puts $handle [join [lrange [regexp -all -inline {\S+} $line] 0 end-2] " "]
+    }
+    close $handle
+    post_run $folder ota1_settle
+} -cleanup {file delete -force $folder} -returnCodes error -match glob -result {*expected 16 columns, found 14*}
+
+test post-5e {ota1_settle fails on a garbled value} -body {
+    set folder [run_folder]
+    write_settle [file join $folder settle.txt] 5e-9
+    set handle [open [file join $folder settle.txt] a]
+    puts $handle "3.0002e-06 nan 3.0002e-06 0.9 3.0002e-06 0.9 3.0002e-06 0.9 3.0002e-06 0 3.0002e-06 0 3.0002e-06 0 3.0002e-06 0.9"
+    close $handle
+    post_run $folder ota1_settle
+} -cleanup {file delete -force $folder} -returnCodes error -match glob -result {*'nan' is not numeric*}
+
+test post-5f {ota1_settle fails when the reset never ends} -body {
+    set folder [run_folder]
+    write_settle [file join $folder settle.txt] 5e-9 5e-9 40
+    post_run $folder ota1_settle
+} -cleanup {file delete -force $folder} -returnCodes error -match glob -result {*rst never falls*}
+
+test post-5g {ota1_settle fails without a settle record} -body {
+    set folder [run_folder]
+    post_run $folder ota1_settle
+} -cleanup {file delete -force $folder} -returnCodes error -match glob -result {*no waveform file*settle.txt*}
 
 test post-6 {an unknown bench fails} -body {
     set folder [run_folder]
