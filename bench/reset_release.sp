@@ -10,6 +10,10 @@ vinn inn_s 0 {vcm-0.4*x}
 * and runs on.
 .control
 option klu
+* A DC reading averages over the sinc3's 158 samples, so the Newton
+* tolerance of 1e-3 (about 0.3 mV at the input, measured against 3e-4 on the
+* same step) is enough here and halves the run; the sine keeps 3e-4.
+option reltol=1e-3
 save xdut.sp xdut.sn xdut.vcmi xdut.v1p xdut.v1n xdut.v2p xdut.v2n
 tran 50n 4.8u 0 0.5n
 let v1 = v(xdut.v1p) - v(xdut.v1n)

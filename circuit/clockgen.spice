@@ -63,12 +63,12 @@ xo9 ph2on ph2o vdd vss clockgen_inv wn=5 wp=12.5 $ 0.36 pF
 * feedback bottom plates on the DAC-1 window
 * The feedback capacitors give their charge together with DAC 1, so OTA1
 * sees one step per cycle and no excursion the wrong way before it.
-xg10 dac1 fb1b vdd vss clockgen_inv wn=1 wp=2.5 $ unit gate
-xo10 fb1b fb1 vdd vss clockgen_inv wn=4 wp=10 $ two natives, 0.25 pF
-xg11 dac1 even2 fb1en vdd vss clockgen_nand2 wn=1 wp=1 $ unit gate
-xo11 fb1en fb1e vdd vss clockgen_inv wn=4 wp=10 $ two natives, 0.25 pF
-xg12 dac1 odd2 fb1on vdd vss clockgen_nand2 wn=1 wp=1 $ unit gate
-xo12 fb1on fb1o vdd vss clockgen_inv wn=4 wp=10 $ two natives, 0.25 pF
+xg12 dac1 fb1b vdd vss clockgen_inv wn=1 wp=2.5 $ unit gate
+xo12 fb1b fb1 vdd vss clockgen_inv wn=4 wp=10 $ two natives, 0.25 pF
+xg13 dac1 even2 fb1en vdd vss clockgen_nand2 wn=1 wp=1 $ unit gate
+xo13 fb1en fb1e vdd vss clockgen_inv wn=4 wp=10 $ two natives, 0.25 pF
+xg14 dac1 odd2 fb1on vdd vss clockgen_nand2 wn=1 wp=1 $ unit gate
+xo14 fb1on fb1o vdd vss clockgen_inv wn=4 wp=10 $ two natives, 0.25 pF
 
 * even/odd
 * rst and the ph2 copy are taken while ph1 is high, the toggle between the
