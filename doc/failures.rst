@@ -53,6 +53,22 @@ Lost vector in the start-up bench
    ``reset``, so the design current was undefined. It is computed again after
    the second run.
 
+Bias current 33% low at ss_cold
+   The constant-gm reference with a ``res_high_po`` resistor gave 13.5 uA at
+   ss_cold against 20 uA at tt, because the mobility rises at cold and the
+   high-resistance corner adds to it. The whole-circuit settling ran with a
+   third less OTA1 current than its AC bench had assumed. The resistor is
+   now n+ diffusion, whose resistance falls at cold: 16.1 uA at ss_cold,
+   18.3 uA at ss_hot, 23.0 uA at ff_hot (plain operating-point runs of the
+   bias block at each corner).
+
+vcmi follower margin of 41 deg
+   The new ``vcmi_ac`` bench opened the follower loop at its high-impedance
+   node and read 40.8 to 45.8 deg without the switched load (ph2) and 53 to
+   57 deg with it (ph1). 30 kohm and 1 pF damped it too little. 15 kohm and
+   2.9 pF give 58.2 to 65.6 deg at the four corners and 58.8 deg or more at
+   the crossed ones.
+
 OTAs
 ----
 
@@ -184,9 +200,30 @@ OTA1 settling of 50.5 ns at the slow corners (open)
    fixture of the OTA had given 42.9 ns, because it started at the step; in
    the circuit the time runs from the start of ph2, the DAC-1 window opens
    5.8 ns later at the slow corners, and the linear settling constant there
-   is 6.2 ns. This is the first attempt; the row stands in
-   ``signoff/pending`` with the next one (about 35% more OTA1 current within
-   the 0.57 mW left of the power limit, and an earlier DAC-1 window).
+   is 6.2 ns. This was the first attempt.
+
+   Second attempt. Traces of the largest step at ss_cold showed three parts:
+   the wait for DAC 1, a wrong-way kick of about 0.2 V through C_I1 followed
+   by slewing, and a linear tail of 5 to 6 ns. The bias current at ss_cold
+   was a third low (see the bias entry). The changes, each run as a
+   whole-circuit ``ota1_settle`` at ss_cold and ss_hot: the feedback bottom
+   plates now move with dac1, so every stage-1 charge arrives in one step;
+   DAC 1 opens 1 ns earlier; the OTA1 currents rose by 30% (3.74 mW in fast
+   mode at tt); the bias resistor is n+ diffusion. Together they gave 45.0 ns
+   at ss_cold and 46.8 ns at ss_hot on the schematic. A 20% shorter input
+   pair (L = 1.0) gained 0.2 ns and was not kept, because it costs offset.
+   The row stays in ``signoff/pending``; the third attempt is an NMOS input
+   pair, whose offset needs about a tenth of the area and so a third of the
+   input capacitance.
+
+Gain boosting OTA1 slowed its settling
+   Native boosters on OTA1's NMOS cascodes, as in OTA2, gave 73.8 to 85 dB
+   at every corner and mode, but the booster output was pulled away while
+   the pair slewed and recovered in a plateau about 20 ns into ph2, which
+   added 1.5 ns to the largest step at ss_cold. The boosters were dropped.
+   The gain is 65.3 dB at worst (ss_hot, fast mode) against the 70 dB aimed
+   at, with the CMFB control device widened to 54/2 um so that it stays
+   saturated in economy mode at ff_hot, where the first cut read 62.5 dB.
 
 Reset row read the switching kick
    ``reset_common_mode`` first took the peak of the summing nodes' common
@@ -210,6 +247,41 @@ CPU per cycle
    0.5 ns saves 20% with the same codes up to the point where the chaotic loop
    diverges numerically.
 
+Stage-2 charge arrived before DAC 2
+   C_v2 and C_h gave their charge at the start of ph2, DAC 2 about 13 ns
+   later, so v2's sides reached 0.30 and 1.58 V with a 0.9 FS input at
+   ss_cold. The top plates of C_v2 and C_h now close with the DAC-2 window
+   (ph2l), their bottom plates stay on vcm until it ends (ph2w), C_x2 takes
+   its DAC-1 level from a second decoder in the same window, and the
+   quantiser-2 adders' x capacitors have a bottom node of their own. v2 now
+   stays within 0.66 to 1.26 V at ss_cold.
+
+Comparator reset kicked v2 late in ph2
+   With the new charge order v2 was still 0.27% short at the end of ph2 at
+   tt, because the comparators reset on the clk rise, 7 ns before ph2 ended,
+   and kicked vcm by 6 mV through the adders. The strobes now end with the
+   DAC windows, after ph2; the residual fell to 0.0067%.
+
+v2's common mode 108 mV above vcm at ss_cold (open)
+   The new ``v2_common_mode`` row reads -22 mV at tt, 25 mV at ff_hot and
+   108 mV at ss_cold, against 40 mV. It follows the size of v2 in the cycle
+   before, which points at OTA2's switched-capacitor CMFB recovering after
+   it slews in ph1; the first cut showed the same 9 to 152 mV. The swing
+   rows still hold (v2 within 0.62 to 1.26 V). First attempt; the row stands
+   in ``signoff/pending``.
+
+Two gates with one name after a merge
+   The stage-2 phases and the feedback phases were added to the clock
+   generator side by side, both as ``xg10`` to ``xg12``, and ngspice stopped
+   with "device already exists". The feedback gates are ``xg12`` to
+   ``xg14`` now.
+
+CPU of the DC step
+   The one-transient ``dcstep`` took 1987 s of CPU at tt with seven other
+   simulations on the machine, 5.7 s a cycle, so the DC benches alone would
+   take more than two core-hours at every corner and sample. The DC benches
+   now run at reltol = 1e-3 (see the design notes for the noise argument).
+
 Measurement code
 ----------------
 
@@ -217,3 +289,57 @@ nan read as a zero code
    The code reader took any string that Tcl reads as a double, so a ``nan``
    level gave a 0 bit and passed silently. It now accepts finite numbers only
    (test ``codes-4``).
+``ota1_ac`` found another operating point at fs_hot
+   At the crossed corner fs_hot in economy mode, with signoff's
+   ``ngbehavior=hsa``, the second AC run of ``ota1_ac`` read a loop gain of
+   34 dB and a margin of -1048 deg, while a plain rerun read 61.9 dB and
+   82 deg. The operating point of the current-injection run had found
+   another solution. A nodeset of every OTA output at vcm makes both runs
+   agree (82.3 deg), in ``ota1_ac`` and ``ota2_ac``.
+
+Layout
+------
+
+Capacitor ratios off by up to 0.25% in the first drawing
+   A metal5 top-plate strap over a unit's bottom contact couples about
+   0.24 fF, and neighbouring rows coupled too: fb/s1 read 0.22%, dac2/i2
+   0.25% and the trio -0.036%. Each row now holds only units whose top plates
+   join one summing node in ph2, rows alternate between the nodes, vss lines
+   run between rows, and every capacitor has exactly half its units under a
+   partner strap that transfers with it. The trio now reads within 0.004% of
+   the schematic.
+
+MiM contact and via4
+   Magic refused via4 stacked on the MiM contact (5004 errors). Each
+   top-plate via4 sits on a metal4 pad beside the patch, which took the
+   column pitch to 11 um (U1) and 6.1 um (U2).
+
+Wide metal4 and metal5 ends
+   The vss mesh counts as wide metal4 and needs 0.4 um spacing, and the vss
+   metal5 ends were short around their vias. 0.5 um spacing from the mesh
+   and longer metal5 ends fixed both. Dummies inside partial rows are kept
+   0.5 um clear of the column shields (met4.5a).
+
+Unit sizes off the grid
+   6.921 and 2.086 um are not on the 5 nm grid, so the units are drawn at
+   6.92 and 2.09 um, and the schematic says so.
+
+OTA1 guard rings and vias
+   Units that shared a guard ring overlapped their side contacts (licon.2,
+   157 errors): the rings are drawn without side contacts and tied through
+   their top and bottom contacts. Via1 drawn 0.26 um square lacked its end
+   enclosure (via.5a, m2.5): it is 0.26 x 0.32 um now. Lone gate pads of the
+   switches were under minimum area (m1.6): a metal1 bar joins them. Abutted
+   native switches broke hvntm.2: they are 2 um apart. A dummy's gate via2
+   sat 0.1 um from a stripe's via2 (m2.2): moved to 0.55 um.
+
+Odd finger count of the top sources
+   35 fingers cannot be split into equal common-centroid units, so the
+   schematic took an even count.
+
+One device per finger in the extracted OTA
+   Magic extracts one transistor per finger and the extracted netlist is
+   simulated as it is, so the first drawing of OTA1 had 527 MOSFETs against
+   43 in the schematic, and one ``ota1_ac`` run took 82 s instead of 1.6 s.
+   The schematic's finger counts went down (the input pair to ten 100 um
+   fingers a side), because the model bins go by total width up to 1 mm.

@@ -48,32 +48,43 @@ at the start of ph2 the bottom plates step to vcm and the threshold plates
 step by 0.8 V, so each top plate moves by minus its weighted sum. The
 comparator reads the two top plates with its inputs crossed.
 
-The quantiser-2 adders share bottom plates with C_x2, C_v2 and C_h, which
-already make exactly the moves the adders need. The x plate of C_x2 goes to
-the DAC-1 level once y1 is valid, so quantiser 2 sees x - y1 without a
-separate subtraction.
+The quantiser-2 adders share the bottom plates of C_v2 (v1) and C_h (v2),
+which already make the moves the adders need. Their x capacitors have a
+bottom node of their own (q2xp, q2xn) that samples x in ph1d and takes the
+DAC-1 level in the dac1 window, so quantiser 2 sees x - y1 before it is
+strobed.
 
 ## Timing
 
 The clock generator derives every phase from `clk` through a delay line.
 
-| after `clk` rises (fast mode) | event |
+| after `clk` rises (fast mode, tt) | event |
 |---|---|
 | about 10 ns | ph1 starts: top plates at vcmi, bottom plates on the signals |
 | 50 ns (`clk` falls) | ph1 top plates open |
 | about 51 ns | ph1d bottom plates open |
-| about 53 ns | ph2 starts: bottom plates to vcm and the threshold steps |
+| about 53 ns | ph2 and ph2w start: top plates of stage 1, C_x2 and C_dac2 join the summing nodes, threshold plates step |
 | about 54 ns | stb1: quantiser 1 decides |
-| about 55 to 56 ns | dac1: DAC-1 switches close |
-| about 58 to 59 ns | stb2: quantiser 2 decides |
-| about 61 ns | dac2: DAC-2 switches close |
-| about 107 ns | ph2 ends: top plates leave the summing nodes |
-| about 108 ns | dac1 and dac2 end, so the DAC switches open last |
+| about 55 ns | dac1 (with fb1, fb1e, fb1o): DAC 1 and the feedback bottom plates move, so all of stage 1's charge arrives together |
+| about 58 ns | stb2: quantiser 2 decides |
+| about 60 ns | dac2, then ph2l: DAC 2, C_x2's DAC-1 level, and the top plates of C_v2 and C_h |
+| about 107 ns | ph2 and ph2l end: top plates leave the summing nodes |
+| about 108 ns | dac1, dac2, ph2w and both strobes end, so bottom-plate switches open last |
 | about 110 ns | ph1 and ph1d start again |
 
 C_fbe samples v2 in even cycles and gives it in the ph2 of the next cycle,
 C_fbo the same in odd cycles. The even/odd state for ph2 is captured when
 `clk` falls, because ph2 straddles the next rising edge.
+
+Stage 2 takes every charge in the DAC-2 window. Before that, C_v2 and C_h
+gave their charge at the start of ph2 and DAC 2 about 13 ns later, so OTA2
+first headed for about 2 v2 + 3.75 v1 and came within 40 mV of the supply
+at ss_cold with a 0.9 FS input. Now the top plates of C_v2 and C_h close
+on ph2l (from dac2 to the end of ph2), their bottom plates sit on vcm for
+ph2w (from ph2 to the end of dac2), and C_x2's bottom plate takes its DAC-1
+level from a second y1 decoder enabled by dac2. C_x2's top plate stays on
+the summing node for the whole of ph2, so it never floats while its bottom
+plate moves. v2's sides now stay within 0.62 to 1.26 V at every corner.
 
 ## Switches
 
@@ -92,15 +103,55 @@ DAC switch moves. DAC 2 is two such three-level halves, (y2_1, y2_2) and
 
 `rst` shorts the two summing nodes of each integrator together and the two
 outputs together, so each integrating capacitor keeps its vcm - vcmi. The
-switched-capacitor CMFB of the OTAs has no DC path, so after power-up (and
-after ngspice's operating point) the output common modes need about 15 cycles
-to converge. The benches hold `rst` for the first 20 cycles and start their
-records after that.
+switched-capacitor CMFB of the OTAs has no DC path, so ngspice's operating
+point leaves the control nodes floating and the outputs near a rail; from
+there the common modes took 15 to 20 cycles. The benches start the
+operating point at the typical steady state (an `.ic` on the CMFB control
+nodes, the OTA outputs and the summing nodes), which brings that down to
+about three cycles at every corner, hold `rst` for the first 8 cycles and
+start their records after that. Start-up from a dead supply is shown by
+`bias_start` on a 10 us and a 1 ms ramp.
 
 ## Simulation accuracy
 
 With ngspice's default reltol of 1e-3 every time point may leave up to a
 millivolt on the integrators. In a stage-1 run with forced codes this added
 0.5 mV rms per cycle to v1, which the loop treats as input noise, about 4 mV
-rms input-referred. The configuration therefore runs every simulation at
-reltol = 3e-4 and trtol = 12, which left 0.05 mV in the same run.
+rms input-referred, too much for the sine. The configuration therefore runs
+at reltol = 3e-4 and trtol = 12. The DC benches (`dcstep`, `offset`,
+`power`, `reset_release`) set reltol = 1e-3 in their own control section:
+their readings average 158 samples through the sinc3, which takes the
+tolerance's noise down to a few tenths of a millivolt, and the run takes half
+the CPU. Every transient deck uses KLU as its linear solver.
+
+## First OTA
+
+OTA1 is a folded cascode with an LVT PMOS input pair, because the pair
+must sit at vcmi (0.45 to 0.57 V) with its tail saturated at ss_cold and
+1.62 V. LVT mismatch (10.9 mV um) makes the pair 1000/1.2 um a side for an
+offset sigma near 0.45 mV, and its 3.3 pF of input capacitance takes the
+feedback factor of the integrating phase from 0.6 to 0.48.
+
+The settling row decides its current. The largest step is about 0.45 V
+differential. At the slow corners it settles in three parts: the DAC-1
+window opens 4 to 5 ns into ph2, the output first kicks the wrong way by
+about 0.2 V through C_I1 and then slews for 8 to 10 ns, and the rest is a
+linear tail with a time constant of 5 ns. We took three steps against it:
+every charge of stage 1 now arrives in the DAC-1 window (the feedback
+capacitors' bottom plates move with dac1), so the OTA makes one step per
+cycle, DAC 1 opens 1 ns earlier, and the tail, folding and top currents
+rose by 30% (a 390 uA tail at tt), which brings the fast-mode power to
+3.74 mW of the 4 mW allowed. The bias reference now uses an n+ diffusion
+resistor, whose resistance falls at cold and offsets the mobility, so
+iota1 at ss_cold is 16.1 uA instead of 13.5 uA (20 uA at tt). The slow
+corners still settle in 45 to 47 ns on the schematic. What is left is a
+lower gm at high temperature and the high-resistance corner, and the
+input capacitance of the LVT pair; an NMOS input pair, which needs about a
+tenth of the area for the same offset, is the next step, and it moves vcmi
+and every top-plate switch with it.
+
+Gain boosting of the NMOS cascodes was tried, as in OTA2. It gave 74 to
+85 dB but slowed the largest step by 1.5 ns, because the booster recovered
+slowly after the pair slewed, so it is not used. The CMFB control device
+was widened instead (54/2 um), which keeps it out of triode in economy
+mode, and the gain is 65 to 72 dB over the corners.
