@@ -9,10 +9,6 @@ vinn inn_s 0 {vcm}
 
 .control
 option klu
-* A DC reading averages over the sinc3's 158 samples, so the Newton
-* tolerance of 1e-3 (about 0.3 mV at the input, measured against 3e-4 on the
-* same step) is enough here and halves the run; the sine keeps 3e-4.
-option reltol=1e-3
 save y1_0 y1_1 y2_0 y2_1 y2_2 y2_3
 tran 100n 17.89u 0.89u 2n
 linearize

@@ -11,9 +11,9 @@ vinn inn_s 0 {vcm-0.4*x}
 * economy conversion.
 .control
 option klu
-* A DC reading averages over the sinc3's 158 samples, so the Newton
-* tolerance of 1e-3 (about 0.3 mV at the input, measured against 3e-4 on the
-* same step) is enough here and halves the run; the sine keeps 3e-4.
+* The Newton tolerance of 1e-3 halves the run; power is an average, and the
+* economy reading and the reset rows stand far above the 0.7 mV rms that the
+* tolerance leaves on a DC reading.
 option reltol=1e-3
 save i(vsupply) vdd inp_s inn_s y1_0 y1_1 y2_0 y2_1 y2_2 y2_3
 tran 2n 4.8u 0 2n

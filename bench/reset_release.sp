@@ -10,9 +10,9 @@ vinn inn_s 0 {vcm-0.4*x}
 * and runs on.
 .control
 option klu
-* A DC reading averages over the sinc3's 158 samples, so the Newton
-* tolerance of 1e-3 (about 0.3 mV at the input, measured against 3e-4 on the
-* same step) is enough here and halves the run; the sine keeps 3e-4.
+* The Newton tolerance of 1e-3 halves the run; power is an average, and the
+* economy reading and the reset rows stand far above the 0.7 mV rms that the
+* tolerance leaves on a DC reading.
 option reltol=1e-3
 save xdut.sp xdut.sn xdut.vcmi xdut.v1p xdut.v1n xdut.v2p xdut.v2n
 tran 50n 4.8u 0 0.5n

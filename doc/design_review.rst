@@ -106,16 +106,18 @@ Second review
        within a factor of two of its design value, in both modes, and it
        repeats the check on a 1 ms ramp. Without its start-up devices the
        reference stays dead on the 10 us ramp at tt, ss_hot and ss_cold.
-     - ``bias_start`` (rows ``bias_startup``, both modes).
+     - ``bias_start`` (rows ``bias_startup`` and, for the 1 ms ramp,
+       ``bias_startup_slow``, both modes).
    * - S2
      - No bench measured the match of the three feedback capacitors, which
        the plan calls its most sensitive ratio.
      - serious
      - ``capratio`` measures every ratio of the sensitivity table with
        mismatch, and own rows fail at the plan's matching budgets.
-     - ``capratio`` (rows ``fb_trio_match``, ``fb_s1_match``,
-       ``dac2_i2_match``). The extracted array and the model's use of these
-       values are not built yet.
+     - ``capratio`` on the extracted array, as charge delivered to the
+       summing nodes (rows ``fb_trio_match``, ``fb_s1_match``,
+       ``dac2_i2_match``, ``v2_dac2_match``, ``cap_ratio``). The model's use
+       of these values is not built yet and stands in ``signoff/pending``.
    * - S3
      - Economy mode was never shown to convert on transistors.
      - serious
@@ -168,19 +170,136 @@ not changed by them; the circuit is built as described here.
        leaves the outputs near a rail, and the first summing nodes fell to
        -0.2 V while the common mode converged.
      - medium
-     - Every whole-circuit bench holds ``rst`` for 20 cycles at power-up.
+     - Every whole-circuit bench starts its operating point at the typical
+       steady state and holds ``rst`` for 8 cycles (20 before C1).
      - All whole-circuit benches.
    * - B5
      - At ngspice's default reltol of 1e-3 each cycle leaves about 0.5 mV rms
        on v1, about 4 mV rms at the input, which alone would cost the sine
        row its margin.
      - serious
-     - reltol = 3e-4 and trtol = 12 for every simulation (0.05 mV).
-     - A stage-1 run with forced codes against reltol = 1e-4.
+     - reltol = 3e-4 and trtol = 12 for the sine and the settling run
+       (0.05 mV); the DC benches average 158 samples and run at 1e-3 (C1).
+     - A stage-1 run with forced codes against reltol = 1e-4; ``dcstep`` at
+       tt at both tolerances.
    * - B6
      - A whole-circuit cycle costs 8.7 s of CPU at tt, not 2 to 3 s, so the
        sign-off run takes 85 minutes, not 31.
      - medium
-     - None yet; the clock generator was made leaner (20% fewer Newton
-       iterations), and nothing was cut.
-     - The CPU per cycle and CI's wall time in the README.
+     - See C1.
+     - The CPU per bench and CI's wall time in the README.
+
+Review of the first cut
+-----------------------
+
+The first transistor cut was read as a designer would, with its netlists,
+its sign-off run and a 0.9 FS whole-circuit run at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A whole-circuit cycle cost 8.7 s of CPU and CI ran 78 minutes on 8
+       cores, about 9 core-hours, with the drawn core, the model and more
+       faults still to come.
+     - serious
+     - KLU in every transient deck; 8-cycle power-up from a set operating
+       point instead of 20 cycles; both DC levels in one transient; one run
+       for every settling figure; reltol 1e-3 for the DC benches; fewer
+       fingers in the drawn OTA.
+     - The CPU per bench and CI's wall time in the README.
+   * - C2
+     - C_v2 and C_h gave their charge before DAC 2, so v2 came within 40 mV
+       of the supply at ss_cold with a 0.9 FS input.
+     - serious
+     - Every stage-2 charge reaches C_I2 in the DAC-2 window (ph2l, ph2w and
+       a second DAC-1 decoder for C_x2).
+     - ``ota1_settle`` at every corner (rows ``v2_swing_high``,
+       ``v2_swing_low``, ``v2_ph2_settling``, ``v2_common_mode``).
+   * - C3
+     - OTA1 settled in 50.5 ns at ss_cold and 49.0 ns at ss_hot against
+       45 ns.
+     - serious
+     - Stage-1 charge in one step, DAC 1 earlier, 30% more OTA1 current,
+       a bias resistor that holds the current at cold. 45.0 and 46.8 ns on
+       the schematic; still open.
+     - ``ota1_settling`` (pending, with its attempts).
+   * - C4
+     - OTA1 gain 62.5 dB at ff_hot in economy mode.
+     - medium
+     - A wider CMFB control device: 65.3 dB at worst. Boosting reached 74 dB
+       but cost settling.
+     - ``ota1_gain`` on the extracted OTA.
+   * - C5
+     - Bench output was committed and the tests left run folders in the
+       tree.
+     - medium
+     - Run folders removed and ignored, tests in a temporary folder.
+     - The before-stop check of committed run output.
+   * - C6
+     - The feedback trio matched to 0.044% on the schematic, leaving almost
+       nothing for wiring.
+     - medium
+     - Rows of one summing node each, partner straps, vss between rows
+       (see D3).
+     - ``fb_trio_match`` on the extracted array.
+   * - C7
+     - The vcmi follower and OTA2's boosters had no stability figure.
+     - medium
+     - ``vcmi_ac`` and a booster loop in ``ota2_ac``, both by a replica that
+       opens the loop at a high-impedance node. The follower read 40.8 deg
+       and was damped again.
+     - ``vcmi_stability``, ``ota2_booster_stability``.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - C_x2 had no workable timing: floating, its top plate went below
+       ground; connected early, v2 left its range.
+     - serious
+     - C_x2's top plate stays on the summing node through ph2 and its
+       bottom plate takes the DAC-1 level in the DAC-2 window; the adders'
+       x capacitors have their own bottom node.
+     - ``v2_swing_low``, ``v2_swing_high`` at every corner.
+   * - D2
+     - The CPU budget missed on the plan's own cycle counts.
+     - serious
+     - As C1.
+     - The README's CPU table.
+   * - D3
+     - C_s1's straps crossing trio bottom plates split the trio.
+     - serious
+     - C_s1 in rows of its own between dummy rows; no strap crosses a
+       bottom plate of the other summing node.
+     - ``capratio`` on the extracted array, ``fb_trio_match``.
+   * - D4
+     - Crossings between C_h and C_I2's opposite plate pull p down.
+     - serious
+     - One capacitor side a row, rows alternating between summing nodes,
+       vss between them.
+     - ``cap_ratio`` on the extracted array.
+   * - D5
+     - C_v2 and C_h bottom-plate switches opening before their top plates
+       put a common-mode step into C_I2.
+     - minor
+     - Bottom plates on ph2w, which ends after the top plates' ph2l.
+     - The order was checked in the waveforms at ss_cold and ff_hot.
+       Planted, the fault moved v2's common mode by less than 1 mV and the
+       summing nodes' by 18 mV a cycle, so ``v2_common_mode`` does not catch
+       it; no row holds it yet.
