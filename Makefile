@@ -2,7 +2,7 @@
 
 CONFIG := signoff/mash.toml
 
-.PHONY: test spectrum signoff clean
+.PHONY: test spectrum signoff layout-ota1 clean
 
 # measurement code and its cases
 test:
@@ -14,6 +14,10 @@ spectrum:
 
 signoff:
 	signoff run $(CONFIG)
+
+# drawn first OTA, build/layout/ota1.gds
+layout-ota1:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ota1.tcl
 
 clean:
 	rm -rf build

@@ -73,10 +73,10 @@ xmcp1 outn vcp topn vdd sky130_fd_pr__pfet_01v8_lvt w=110 l=1 nf=11 ad=31.9 as=3
 xmcp2 outp vcp topp vdd sky130_fd_pr__pfet_01v8_lvt w=110 l=1 nf=11 ad=31.9 as=31.9 pd=226.4 ps=226.4
 
 * top sources
-* 158 uA, just over half the tail so slewing is symmetric, L=3 for offset
-xmtop1 topn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=455 l=3 nf=35 ad=131.9 as=131.9 pd=930.3 ps=930.3
-* 158 uA, just over half the tail so slewing is symmetric, L=3 for offset
-xmtop2 topp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=455 l=3 nf=35 ad=131.9 as=131.9 pd=930.3 ps=930.3
+* 158 uA, just over half the tail so slewing is symmetric, L=3 for offset, 36 fingers for six units a side
+xmtop1 topn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=455 l=3 nf=36 ad=131.9 as=131.9 pd=930.9 ps=930.9
+* 158 uA, just over half the tail so slewing is symmetric, L=3 for offset, 36 fingers for six units a side
+xmtop2 topp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=455 l=3 nf=36 ad=131.9 as=131.9 pd=930.9 ps=930.9
 
 * common-mode feedback
 * The refresh caps join the outputs in ph1 and are reset between vcm and vbr in ph2,
