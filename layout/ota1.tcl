@@ -329,10 +329,14 @@ proc plain {devs} {
 load ota1
 box values 0 0 0 0
 
-set tailunit [unitspec xmtail [expr {[lindex $size(xmtail) 2] / $unitcount(tail)}]]
+set tailfingers [lindex $size(xmtail) 2]
+if {$tailfingers % $unitcount(tail) != 0} {
+    error "xmtail: $tailfingers fingers do not split into $unitcount(tail) units"
+}
+set tailunit [unitspec xmtail [expr {$tailfingers / $unitcount(tail)}]]
 set tailrows {}
 for {set i 0} {$i < $unitcount(tail)} {incr i 2} {
-    lappend tailrows [list $tailunit $tailunit]
+    lappend tailrows [lrepeat [expr {min(2, $unitcount(tail) - $i)}] $tailunit]
 }
 set allrows [concat \
     $tailrows \
