@@ -2,7 +2,7 @@
 
 CONFIG := signoff/mash.toml
 
-.PHONY: test spectrum signoff layout-ota1 clean
+.PHONY: test spectrum signoff layout layout-ota1 layout-caparray clean
 
 # measurement code and its cases
 test:
@@ -15,9 +15,24 @@ spectrum:
 signoff:
 	signoff run $(CONFIG)
 
-# drawn first OTA, build/layout/ota1.gds
+# the drawn core
+layout: layout-ota1 layout-caparray
+
+# the drawn first OTA; an old GDS is removed first, so a failed script
+# leaves none behind
 layout-ota1:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ota1.tcl
+	mkdir -p build/layout
+	rm -f build/layout/ota1.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ota1.tcl < /dev/null > build/ota1.magic.log 2>&1 || (tail -20 build/ota1.magic.log; false)
+	test -s build/layout/ota1.gds
+
+# the drawn capacitor array; an old GDS is removed first, so a failed script
+# leaves none behind
+layout-caparray:
+	mkdir -p build/layout
+	rm -f build/layout/caparray.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/caparray.tcl < /dev/null > build/caparray.magic.log 2>&1 || (tail -20 build/caparray.magic.log; false)
+	test -s build/layout/caparray.gds
 
 clean:
 	rm -rf build
