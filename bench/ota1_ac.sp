@@ -77,6 +77,7 @@ lcm3 s2a x3.cmfb 1e12
 .control
 set num_threads=1
 save ap an bp bn sp sn vmp#branch vmn#branch vxp#branch vxn#branch x2.cmfb x3.cmfb
+option klu
 op
 ac dec 40 10 3g
 let tv = -(v(ap)-v(an))/(v(bp)-v(bn))

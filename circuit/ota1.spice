@@ -46,7 +46,7 @@ xcdec vbr vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
 * tail and input pair
 * about 310 uA, L=3 holds the ratio to its diode, trimmed to pay for the CMFB reference
-xmtail tail vbt vdd vdd sky130_fd_pr__pfet_01v8 w=988 l=3 nf=4 ad=286.52 as=286.52 pd=1978.32 ps=1978.32
+xmtail tail vbt vdd vdd sky130_fd_pr__pfet_01v8 w=988 l=3 nf=13 ad=286.52 as=286.52 pd=1983.54 ps=1983.54
 * LVT for tail headroom at ss_cold, 1200 um2 for sigma(Vos) near 0.45 mV
 xmin1 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=1000 l=1.2 nf=10 ad=290.0 as=290.0 pd=2005.8 ps=2005.8
 * LVT for tail headroom at ss_cold, 1200 um2 for sigma(Vos) near 0.45 mV

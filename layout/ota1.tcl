@@ -12,24 +12,24 @@ set size(xmrb)    {11.4 3 1}
 set size(xmrc)    {2.75 1 1}
 set size(xmrn)    {1.12 1 1}
 set size(xmrs)    {5.5 4 1}
-set size(xmrd)    {2 8 1}
+set size(xmrd)    {4.15 8 1}
 set size(xmbn)    {6 3 1}
 set size(xmbnd)   {0.5 8 1}
 set size(xmbc)    {2.5 4 1}
 set size(xmbcd)   {1 4 1}
-set size(xmtail)  {760 3 76}
-set size(xmin1)   {1000 1.2 50}
-set size(xmin2)   {1000 1.2 50}
-set size(xmsink1) {220 4 88}
-set size(xmsink2) {220 4 88}
-set size(xmcm1)   {21 2 1}
-set size(xmcm2)   {21 2 1}
-set size(xmcn1)   {45 1 5}
-set size(xmcn2)   {45 1 5}
-set size(xmcp1)   {110 1 11}
-set size(xmcp2)   {110 1 11}
-set size(xmtop1)  {455 3 36}
-set size(xmtop2)  {455 3 36}
+set size(xmtail)  {988 3 13}
+set size(xmin1)   {1000 1.2 10}
+set size(xmin2)   {1000 1.2 10}
+set size(xmsink1) {286 4 8}
+set size(xmsink2) {286 4 8}
+set size(xmcm1)   {54 2 2}
+set size(xmcm2)   {54 2 2}
+set size(xmcn1)   {58 1 2}
+set size(xmcn2)   {58 1 2}
+set size(xmcp1)   {144 1 4}
+set size(xmcp2)   {144 1 4}
+set size(xmtop1)  {592 3 8}
+set size(xmtop2)  {592 3 8}
 set size(xms1a)   {1 0.5 1}
 set size(xms2a)   {1 0.5 1}
 set size(xmr1a)   {1 0.5 1}
@@ -49,13 +49,11 @@ set size(xcs2)  {6.92 6.92}
 
 # common-centroid units per side, and rows of each matched array (2 or 4)
 set unitcount(in)   10
-set rows(in)    2
+set rows(in)    1
 set unitcount(sink) 8
-set rows(sink)  4
-set unitcount(top)  6
-set rows(top)   2
-# plain split of the tail into parallel units, two to a row
-set unitcount(tail) 4
+set rows(sink)  2
+set unitcount(top)  8
+set rows(top)   1
 
 # connections: model, drain, gate, source, bulk
 set conn(xmref)   {nfet_01v8 iref iref vss vss}
@@ -109,9 +107,11 @@ set labelled {vbr cmfb}
 # drawing pitches (um)
 set buspitch 1.0
 set buswidth 0.5
-set trunkpitch 2.4
 set trunkwidth 1.6
+set narrowtrunk 0.8
+set trunkspace 0.8
 set modelgap 2.0
+set wellgap 4.0
 set rowgap 1.5
 
 # geometry helpers
@@ -151,7 +151,7 @@ proc unitcell {model wf l nf} {
         load $name
         box values 0 0 0 0
         set params [dict merge [sky130::sky130_fd_pr__${model}_defaults] \
-            [list w $wf l $l nf $nf guard 1 viagb 100 glc 0 grc 0]]
+            [list w $wf l $l nf $nf guard 1 viagb 100]]
         sky130::sky130_fd_pr__${model}_draw $params
         load ota1
     }
@@ -171,26 +171,37 @@ proc unitspec {dev nf {dummy 0}} {
 }
 
 proc rowplan {units} {
-    global modelgap
+    global modelgap wellgap
     set x 0.0
     set top 0.0
     set last ""
     set centers {}
     set north {}
     set south {}
+    set segments {}
     foreach u $units {
         lassign $u model wf l nf d g s b dummy
         lassign [unitgeom $model $wf $l $nf] dx ringx ringy padtop
+        set well "[class $model] $b"
         if {$last ne ""} {
-            lassign $last lmodel lringx
-            # units of one model share their ring, except natives, whose markers need 0.7 um
-            set abut [expr {$lmodel eq $model && [class $model] ne "v"}]
-            set x [expr {$x + $lringx + $ringx + ($abut ? 0 : $modelgap)}]
+            lassign $last lmodel lringx lwell lwf
+            if {$well ne $lwell} {
+                # a new well or bulk starts a segment of its own rail and well
+                lset segments end 1 [expr {$x + $lringx}]
+                set x [expr {$x + $lringx + $ringx + $wellgap}]
+                lappend segments [list [expr {$x - $ringx}] 0 $b [class $model]]
+            } else {
+                # units of one model and finger share their ring, except natives, whose
+                # markers need 0.7 um; rings of other heights would misalign their contacts
+                set abut [expr {$lmodel eq $model && $lwf == $wf && [class $model] ne "v"}]
+                set x [expr {$x + $lringx + $ringx + ($abut ? 0 : $modelgap)}]
+            }
         } else {
             set x $ringx
+            lappend segments [list 0.0 0 $b [class $model]]
         }
         lappend centers $x
-        set last [list $model $ringx]
+        set last [list $model $ringx $well $wf]
         set top [expr {max($top, 2 * $ringy)}]
         if {$dummy} {
             if {[lsearch $south $b] < 0} {lappend south $b}
@@ -198,16 +209,17 @@ proc rowplan {units} {
             foreach n [list $d $g] {if {[lsearch $north $n] < 0} {lappend north $n}}
             if {[lsearch $south $s] < 0} {lappend south $s}
         }
+        if {[lsearch $south $b] < 0} {lappend south $b}
     }
-    set b [lindex $units 0 7]
-    if {[lsearch $south $b] < 0} {lappend south $b}
-    return [list $centers [expr {$x + [lindex $last 1]}] $top $north $south]
+    set width [expr {$x + [lindex $last 1]}]
+    lset segments end 1 $width
+    return [list $centers $width $top $north $south $segments]
 }
 
-# draws a row with its ring bottoms at yrail; returns the buses {net y x1}
+# draws a row with its ring bottoms at yrail; returns the buses {net y}
 proc rowdraw {units yrail} {
     global buspitch
-    lassign [rowplan $units] centers width top north south
+    lassign [rowplan $units] centers width top north south segments
     set stubs {}
     foreach u $units cx $centers {
         lassign $u model wf l nf d g s b dummy
@@ -246,15 +258,18 @@ proc rowdraw {units yrail} {
         }
     }
 
-    # bulk rail along the ring bottoms, tied at the left end
-    set xb -1.0
-    rect metal1 [expr {$xb - 0.2}] [expr {$yrail - 0.115}] $width [expr {$yrail + 0.115}]
-    via1 $xb $yrail
-    lappend stubs [list [lindex $units 0 7] s $xb $yrail]
+    # bulk rail along the ring bottoms of each segment, tied at its left end
+    foreach seg $segments {
+        lassign $seg x1 x2 b c
+        set xb [expr {$x1 - 1.0}]
+        rect metal1 [expr {$xb - 0.2}] [expr {$yrail - 0.115}] $x2 [expr {$yrail + 0.115}]
+        via1 $xb $yrail
+        lappend stubs [list $b s $xb $yrail]
 
-    # well over the whole row, so neighbouring units share one
-    if {[class [lindex $units 0 0]] eq "p"} {
-        rect nwell -0.27 [expr {$yrail - 0.355}] [expr {$width + 0.27}] [expr {$yrail + $top + 0.355}]
+        # one well over the segment, so neighbouring units share it
+        if {$c eq "p"} {
+            rect nwell [expr {$x1 - 0.27}] [expr {$yrail - 0.355}] [expr {$x2 + 0.27}] [expr {$yrail + $top + 0.355}]
+        }
     }
 
     # buses and stubs
@@ -298,16 +313,16 @@ proc swapped {row} {
 proc matched {deva devb unitsper nrows} {
     global size
     set nf [lindex $size($deva) 2]
-    if {$size($deva) ne $size($devb) || $nf % $unitsper != 0 || (2 * $unitsper) % $nrows != 0} {
+    if {$size($deva) ne $size($devb) || $nf % $unitsper != 0 || (2 * $unitsper) % (4 * $nrows) != 0} {
         error "$deva/$devb: $nf fingers do not split into $unitsper units on $nrows rows"
     }
     set row [pattern [expr {2 * $unitsper / $nrows}]]
-    if {$nrows == 2} {
-        set grid [list $row [swapped $row]]
+    if {$nrows == 1} {
+        set grid [list $row]
     } else {
-        set grid [list $row [swapped $row] [swapped $row] $row]
+        set grid [list $row [swapped $row]]
     }
-    set dummy [unitspec $deva 2 1]
+    set dummy [unitspec $deva 1 1]
     set out {}
     foreach r $grid {
         set units [list $dummy]
@@ -329,26 +344,17 @@ proc plain {devs} {
 load ota1
 box values 0 0 0 0
 
-set tailfingers [lindex $size(xmtail) 2]
-if {$tailfingers % $unitcount(tail) != 0} {
-    error "xmtail: $tailfingers fingers do not split into $unitcount(tail) units"
-}
-set tailunit [unitspec xmtail [expr {$tailfingers / $unitcount(tail)}]]
-set tailrows {}
-for {set i 0} {$i < $unitcount(tail)} {incr i 2} {
-    lappend tailrows [lrepeat [expr {min(2, $unitcount(tail) - $i)}] $tailunit]
-}
-set allrows [concat \
-    $tailrows \
-    [matched xmtop1 xmtop2 $unitcount(top) $rows(top)] \
-    [list [plain {xmcp1 xmcp2 xmbpc xmrc xmbcd}]] \
-    [list [plain {xmbpd xmbtd xmrt xmrb xmbn}]] \
-    [matched xmin1 xmin2 $unitcount(in) $rows(in)] \
-    [list [plain {xmcn1 xmcn2 xmcm1 xmcm2}]] \
-    [matched xmsink1 xmsink2 $unitcount(sink) $rows(sink)] \
-    [list [plain {xmref xmbp xmbt xmbc xmrs xmrd xmrn xmbnd}]] \
-    [list [plain {xms1a xms2a xmr1a xmr2a}]] \
-    [list [plain {xms1b xms2b xmr1b xmr2b xmdum}]]]
+set top [matched xmtop1 xmtop2 $unitcount(top) $rows(top)]
+set in [matched xmin1 xmin2 $unitcount(in) $rows(in)]
+set sink [matched xmsink1 xmsink2 $unitcount(sink) $rows(sink)]
+# The tail is split in two units, so that no finger is over 15 um from a guard ring contact (LU.3).
+set tail [list [unitspec xmtail 7] [unitspec xmtail 6]]
+set allrows [list \
+    [concat $tail [lindex $top 0]] \
+    [concat [lindex $in 0] [plain {xmcp1 xmcp2 xmbpc xmrc xmbcd xmbpd xmbtd xmrt xmrb xmbn}]] \
+    [concat [lindex $sink 0] [plain {xmcn1 xmcn2 xmcm1 xmcm2 xms1b xms2b xmr1b xmr2b xmdum}]] \
+    [concat [lindex $sink 1] [plain {xmref xmbp xmbt xmbc xmrs xmrd xmrn xmbnd}]] \
+    [plain {xms1a xms2a xmr1a xmr2a}]]
 
 # the top row's drain buses sit at y = 0 and rows go downwards
 set ytop 0.0
@@ -362,23 +368,26 @@ foreach units $allrows {
     set xright [expr {max($xright, $width)}]
 }
 
-# trunks on metal 4, one a net
+# trunks on metal 4, one a net; cap top plates land on them with via 4 and get wide trunks
 set nets {}
 foreach bus $buses {
     if {[lsearch $nets [lindex $bus 0]] < 0} {lappend nets [lindex $bus 0]}
 }
+set platenets {}
 foreach cap {xcdec xcc1 xcc2 xcs1 xcs2} {
     foreach n $conn($cap) {if {[lsearch $nets $n] < 0} {lappend nets $n}}
+    lappend platenets [lindex $conn($cap) 0]
 }
-set xtrunk0 [expr {$xright + 3.0}]
-set i 0
+set x [expr {$xright + 2.0}]
 foreach n $nets {
-    set xtrunk($n) [expr {$xtrunk0 + $i * $trunkpitch}]
+    set w [expr {[lsearch $platenets $n] >= 0 ? $trunkwidth : $narrowtrunk}]
+    set trunkw($n) $w
+    set xtrunk($n) [expr {$x + $w / 2}]
+    set x [expr {$x + $w + $trunkspace}]
     set ylo($n) 1e9
     set yhi($n) -1e9
-    incr i
 }
-set xcaps [expr {$xtrunk0 + [llength $nets] * $trunkpitch + 4.0}]
+set xcaps [expr {$x + 2.0}]
 
 foreach bus $buses {
     lassign $bus n y
@@ -388,8 +397,16 @@ foreach bus $buses {
     set yhi($n) [expr {max($yhi($n), $y)}]
 }
 
-# MIM caps below the rows: bottom plate west on metal 3, top plate on metal 5
-set ycap [expr {$ytop - 4.0}]
+# MIM caps right of the trunks, from the top down; each strap row is moved
+# down until it is clear of every bus, because the buses reach the trunks on metal 3
+proc clear {y buses} {
+    foreach bus $buses {
+        if {abs([lindex $bus 1] - $y) < 1.2} {return 0}
+    }
+    return 1
+}
+
+set ycap -1.0
 foreach cap {xcdec xcc1 xcc2 xcs1 xcs2} {
     lassign $size($cap) w l
     lassign $conn($cap) top bottom
@@ -402,6 +419,7 @@ foreach cap {xcdec xcc1 xcc2 xcs1 xcs2} {
         load ota1
     }
     set cy [expr {$ycap - $l / 2.0 - 0.2}]
+    while {![clear $cy $buses]} {set cy [expr {$cy - 0.5}]}
     set cx [expr {$xcaps + $w / 2.0 + 0.93}]
     box values ${cx}um ${cy}um ${cx}um ${cy}um
     getcell $cell child 0 0 parent ${cx}um ${cy}um
@@ -421,7 +439,7 @@ foreach cap {xcdec xcc1 xcc2 xcs1 xcs2} {
 
 foreach n $nets {
     set x $xtrunk($n)
-    rect metal4 [expr {$x - $trunkwidth / 2}] [expr {$ylo($n) - 0.8}] [expr {$x + $trunkwidth / 2}] [expr {$yhi($n) + 0.8}]
+    rect metal4 [expr {$x - $trunkw($n) / 2}] [expr {$ylo($n) - 0.8}] [expr {$x + $trunkw($n) / 2}] [expr {$yhi($n) + 0.8}]
 }
 
 # labels on the trunks, ports in the subcircuit's order
