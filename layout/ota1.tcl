@@ -47,7 +47,7 @@ set size(xcc2)  {9.85 9.85}
 set size(xcs1)  {6.92 6.92}
 set size(xcs2)  {6.92 6.92}
 
-# common-centroid units per side, and rows of each matched array (2 or 4)
+# common-centroid units per side, and rows of each matched array (1 or 2)
 set unitcount(in)   10
 set rows(in)    1
 set unitcount(sink) 8
@@ -109,7 +109,7 @@ set buspitch 1.0
 set buswidth 0.5
 set trunkwidth 1.6
 set narrowtrunk 0.8
-set trunkspace 0.8
+set trunkspace 0.6
 set modelgap 2.0
 set wellgap 4.0
 set rowgap 1.5
@@ -344,28 +344,42 @@ proc plain {devs} {
 load ota1
 box values 0 0 0 0
 
-set top [matched xmtop1 xmtop2 $unitcount(top) $rows(top)]
+set tops [matched xmtop1 xmtop2 $unitcount(top) $rows(top)]
 set in [matched xmin1 xmin2 $unitcount(in) $rows(in)]
 set sink [matched xmsink1 xmsink2 $unitcount(sink) $rows(sink)]
 # The tail is split in two units, so that no finger is over 15 um from a guard ring contact (LU.3).
-set tail [list [unitspec xmtail 7] [unitspec xmtail 6]]
+set tailsplit {7 6}
+if {[tcl::mathop::+ {*}$tailsplit] != [lindex $size(xmtail) 2]} {
+    error "xmtail: the units do not add up to [lindex $size(xmtail) 2] fingers"
+}
+set tail [lmap nf $tailsplit {unitspec xmtail $nf}]
+set cascodes [plain {xmcp1 xmcp2 xmbpc xmrc xmbcd xmbpd xmbtd xmrt xmrb xmbn}]
 set allrows [list \
-    [concat $tail [lindex $top 0]] \
-    [concat [lindex $in 0] [plain {xmcp1 xmcp2 xmbpc xmrc xmbcd xmbpd xmbtd xmrt xmrb xmbn}]] \
-    [concat [lindex $sink 0] [plain {xmcn1 xmcn2 xmcm1 xmcm2 xms1b xms2b xmr1b xmr2b xmdum}]] \
-    [concat [lindex $sink 1] [plain {xmref xmbp xmbt xmbc xmrs xmrd xmrn xmbnd}]] \
-    [plain {xms1a xms2a xmr1a xmr2a}]]
+    [concat $tail [lindex $tops 0]] \
+    [concat [lindex $in 0] $cascodes] \
+    [concat [lindex $sink 0] [plain {xmcn1 xmcn2 xmcm1 xmcm2 xmrs xmrd xmrn xmbnd xms1b xms2b xmr1b xmr2b xmdum}]] \
+    [concat [lindex $sink 1] [plain {xmref xmbp xmbt xmbc xms1a xms2a xmr1a xmr2a}]]]
 
 # the top row's drain buses sit at y = 0 and rows go downwards
 set ytop 0.0
 set buses {}
 set xright 0.0
 foreach units $allrows {
-    lassign [rowplan $units] centers width top north south
+    lassign [rowplan $units] centers width top north south segments
     set yrail [expr {$ytop - $rowgap - [llength $north] * $buspitch - $top - 1.0}]
     foreach bus [rowdraw $units $yrail] {lappend buses $bus}
     set ytop [expr {$yrail - 1.0 - ([llength $south] - 1) * $buspitch}]
     set xright [expr {max($xright, $width)}]
+
+    # the caps go over the cascodes, in the height that the input pair leaves free
+    if {[lindex $units end] eq [lindex $cascodes end]} {
+        set height 0.0
+        foreach u $cascodes {
+            lassign $u model wf l nf
+            set height [expr {max($height, 2 * [lindex [unitgeom $model $wf $l $nf] 2])}]
+        }
+        set capzone [list [lindex $segments end 0] [expr {$yrail + $height + 2.0}] [expr {$yrail + $top}]]
+    }
 }
 
 # trunks on metal 4, one a net; cap top plates land on them with via 4 and get wide trunks
@@ -387,7 +401,6 @@ foreach n $nets {
     set ylo($n) 1e9
     set yhi($n) -1e9
 }
-set xcaps [expr {$x + 2.0}]
 
 foreach bus $buses {
     lassign $bus n y
@@ -397,44 +410,52 @@ foreach bus $buses {
     set yhi($n) [expr {max($yhi($n), $y)}]
 }
 
-# MIM caps right of the trunks, from the top down; each strap row is moved
-# down until it is clear of every bus, because the buses reach the trunks on metal 3
-proc clear {y buses} {
-    foreach bus $buses {
-        if {abs([lindex $bus 1] - $y) < 1.2} {return 0}
-    }
-    return 1
-}
+# MIM caps in two columns over the cascodes; the straps of the first column
+# pass between the caps of the second
+lassign $capzone xzone ylow yhigh
+set columns {{xcdec xcc1 xcc2} {xcs1 xcs2}}
+set xcol [expr {$xzone + 1.0}]
+set first {}
+foreach column $columns {
+    set wmax 0.0
+    foreach cap $column {set wmax [expr {max($wmax, [lindex $size($cap) 0])}]}
+    set cx [expr {$xcol + $wmax / 2.0 + 0.93}]
+    set k 0
+    foreach cap $column {
+        lassign $size($cap) w l
+        lassign $conn($cap) top bottom
+        set cell [string map {. p} "c_mim_w${w}_l${l}"]
+        if {[lsearch [cellname list allcells] $cell] < 0} {
+            load $cell
+            box values 0 0 0 0
+            sky130::sky130_fd_pr__cap_mim_m3_1_draw \
+                [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l]]
+            load ota1
+        }
+        if {$first eq ""} {
+            set cy [expr {$yhigh - $l / 2.0 - 1.5 - $k * ($l + 3.4)}]
+            lappend ystrap $cy
+        } else {
+            set cy [expr {([lindex $ystrap $k] + [lindex $ystrap [expr {$k + 1}]]) / 2.0}]
+        }
+        if {$cy - $l / 2.0 - 1.0 < $ylow} {error "$cap does not fit over the cascodes"}
+        box values ${cx}um ${cy}um ${cx}um ${cy}um
+        getcell $cell child 0 0 parent ${cx}um ${cy}um
 
-set ycap -1.0
-foreach cap {xcdec xcc1 xcc2 xcs1 xcs2} {
-    lassign $size($cap) w l
-    lassign $conn($cap) top bottom
-    set cell [string map {. p} "c_mim_w${w}_l${l}"]
-    if {[lsearch [cellname list allcells] $cell] < 0} {
-        load $cell
-        box values 0 0 0 0
-        sky130::sky130_fd_pr__cap_mim_m3_1_draw \
-            [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l]]
-        load ota1
+        rect metal3 [expr {$cx - $w / 2.0 - 0.9}] [expr {$cy - 0.5}] [expr {$xtrunk($bottom) + 0.3}] [expr {$cy + 0.5}]
+        via via3 $xtrunk($bottom) $cy 0.25
+        set xv [expr {$cx - 0.73}]
+        via via4 $xv $cy 0.8
+        rect metal5 $xv [expr {$cy - 0.8}] [expr {$xtrunk($top) + 0.8}] [expr {$cy + 0.8}]
+        via via4 $xtrunk($top) $cy 0.8
+        foreach n [list $top $bottom] {
+            set ylo($n) [expr {min($ylo($n), $cy)}]
+            set yhi($n) [expr {max($yhi($n), $cy)}]
+        }
+        incr k
     }
-    set cy [expr {$ycap - $l / 2.0 - 0.2}]
-    while {![clear $cy $buses]} {set cy [expr {$cy - 0.5}]}
-    set cx [expr {$xcaps + $w / 2.0 + 0.93}]
-    box values ${cx}um ${cy}um ${cx}um ${cy}um
-    getcell $cell child 0 0 parent ${cx}um ${cy}um
-
-    rect metal3 [expr {$xtrunk($bottom) - 0.3}] [expr {$cy - 0.5}] [expr {$cx - $w / 2.0 - 0.9}] [expr {$cy + 0.5}]
-    via via3 $xtrunk($bottom) $cy 0.25
-    set xv [expr {$cx - 0.73}]
-    via via4 $xv $cy 0.8
-    rect metal5 [expr {$xtrunk($top) - 0.8}] [expr {$cy - 0.8}] $xv [expr {$cy + 0.8}]
-    via via4 $xtrunk($top) $cy 0.8
-    foreach n [list $top $bottom] {
-        set ylo($n) [expr {min($ylo($n), $cy)}]
-        set yhi($n) [expr {max($yhi($n), $cy)}]
-    }
-    set ycap [expr {$cy - $l / 2.0 - 0.2 - 3.0}]
+    set first $column
+    set xcol [expr {$cx + $wmax / 2.0 + 3.0}]
 }
 
 foreach n $nets {
