@@ -74,11 +74,6 @@ e3sp s3p 0 s2p 0 1
 e3sn s3n 0 s2n 0 1
 lcm3 s2a x3.cmfb 1e12
 
-* The outputs start at vcm. Left free, the operating point of the second
-* AC run found another solution at fs_hot in economy mode and read a loop
-* gain of 34 dB.
-.nodeset v(ap)={vcm} v(an)={vcm} v(bp)={vcm} v(bn)={vcm} v(o2p)={vcm} v(o2n)={vcm}
-
 .control
 set num_threads=1
 save ap an bp bn sp sn vmp#branch vmn#branch vxp#branch vxn#branch x2.cmfb x3.cmfb

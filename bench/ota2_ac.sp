@@ -98,11 +98,6 @@ e5sn s5n 0 s4n 0 1
 e5fn x5.foldn 0 x4.foldn 0 1
 lcm5 x4.cmfb x5.cmfb 1e12
 
-* The outputs start at vcm. Left free, the operating point of the second
-* AC run found another solution at fs_hot in economy mode and read a loop
-* gain of 34 dB.
-.nodeset v(ap)={vcm} v(an)={vcm} v(bp)={vcm} v(bn)={vcm} v(o2p)={vcm} v(o2n)={vcm} v(o4p)={vcm} v(o4n)={vcm}
-
 .control
 set num_threads=1
 save ap an bp bn sp sn vmp#branch vmn#branch vxp#branch vxn#branch x2.cmfb x3.cmfb x4.gn1 x5.gn1

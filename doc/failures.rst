@@ -294,8 +294,12 @@ nan read as a zero code
    ``ngbehavior=hsa``, the second AC run of ``ota1_ac`` read a loop gain of
    34 dB and a margin of -1048 deg, while a plain rerun read 61.9 dB and
    82 deg. The operating point of the current-injection run had found
-   another solution. A nodeset of every OTA output at vcm makes both runs
-   agree (82.3 deg), in ``ota1_ac`` and ``ota2_ac``.
+   another solution. On the extracted OTA the operating point failed
+   outright at tt in economy mode with the default solver. With KLU for the
+   operating point both runs agree at every corner (61.9 dB and 82 deg at
+   fs_hot). A nodeset of the outputs also mended fs_hot, but on the
+   extracted OTA with KLU it made the operating point fail, so it was
+   dropped.
 
 Layout
 ------
