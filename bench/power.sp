@@ -11,9 +11,9 @@ vinn inn_s 0 {vcm-0.4*x}
 * economy conversion.
 .control
 option klu
-* The Newton tolerance of 1e-3 halves the run; power is an average, and the
-* economy reading and the reset rows stand far above the 0.7 mV rms that the
-* tolerance leaves on a DC reading.
+* The Newton tolerance of 1e-3 cuts the run by about 40%. On the same step at
+* tt it moved the two readings by 0.17 and 0.12 mV and the gain by 0.037%
+* against 3e-4, far inside their rows; the sine keeps 3e-4.
 option reltol=1e-3
 save i(vsupply) vdd inp_s inn_s y1_0 y1_1 y2_0 y2_1 y2_2 y2_3
 tran 2n 4.8u 0 2n

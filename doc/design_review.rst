@@ -179,7 +179,8 @@ not changed by them; the circuit is built as described here.
        row its margin.
      - serious
      - reltol = 3e-4 and trtol = 12 for the sine and the settling run
-       (0.05 mV); the DC benches average 158 samples and run at 1e-3 (C1).
+       (0.05 mV); the DC benches average 158 samples and run at 1e-3, which
+       moved their readings by 0.2 mV at most (C1).
      - A stage-1 run with forced codes against reltol = 1e-4; ``dcstep`` at
        tt at both tolerances.
    * - B6

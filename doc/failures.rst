@@ -280,7 +280,10 @@ CPU of the DC step
    The one-transient ``dcstep`` took 1987 s of CPU at tt with seven other
    simulations on the machine, 5.7 s a cycle, so the DC benches alone would
    take more than two core-hours at every corner and sample. The DC benches
-   now run at reltol = 1e-3 (see the design notes for the noise argument).
+   now run at reltol = 1e-3: on the same step at tt (3e-4: 2365 s, levels
+   -0.499969 and 0.499939 FS; 1e-3: 1444 s, -0.50018 and 0.50009 FS) the
+   readings moved by 0.17 and 0.12 mV. The sine at 1e-3 read 42.9 dB on this
+   round's circuit (the first cut read 67.7 dB at 3e-4), so it keeps 3e-4.
 
 Measurement code
 ----------------

@@ -26,10 +26,18 @@ with SR latch, six instances), `clockgen` (non-overlapping phases, strobes and
 DAC windows from the 50% clock), `bias` (constant-gm reference with start-up,
 `vcmi` buffer), `caparray` (every ratio-critical MiM capacitor in whole units),
 `stage1` and `stage2` (switches, passive adders, DAC switching, differential
-reset), `dacdrv` (three-level DAC decoder, three instances) and the top
-`mash`. How it works and why it is sized as it is: `doc/design.md`. The
+reset), `dacdrv` (three-level DAC decoder, four instances) and the top
+`mash`. The core, `ota1` and `caparray`, is drawn by two Magic scripts in
+`layout/` from the PDK's device generators (`make layout` writes the GDS to
+`build/layout/`), and every whole-circuit bench simulates its extracted
+netlist. How it works and why it is sized as it is: `doc/design.md`. The
 review of the plan: `doc/design_review.rst`. Failures met on the way:
-`doc/failures.rst`.
+`doc/failures.rst`. Crossed corners: `doc/crossed_corners.rst`.
+
+| drawn cell | size | devices | picture |
+|---|---|---|---|
+| `ota1` | 172.9 x 321.1 um | 121 MOSFETs (8 dummies), 5 MiM | `doc/ota1_layout.png` |
+| `caparray` | 435.1 x 292.4 um | 1194 MiM units and 340 dummies | `doc/caparray_layout.png` |
 
 ## Ports of `mash`
 
@@ -99,17 +107,20 @@ generator and comparators, and nothing was cut to reach it.
 ## Using it
 
 The project needs the sign-off command `signoff`, which is installed on the
-design machines with ngspice, the SKY130 PDK under `$PDK_ROOT`, and Tcl with
-tcllib. Only a run whose last line reads SIGNOFF PASS is signed off. A run
-whose last line reads SIGNOFF OPEN has failures, every one of them listed in
-`signoff/pending` with its reason.
+design machines with ngspice, Magic, the SKY130 PDK under `$PDK_ROOT`, and
+Tcl with tcllib. Only a run whose last line reads SIGNOFF PASS is signed off.
+A run whose last line reads SIGNOFF OPEN has failures, every one of them
+listed in `signoff/pending` with its reason.
 
 | command | what it does |
 |---|---|
 | `make test` | the tests of the measurement code (`meas/`) |
+| `make layout` | draws `ota1` and `caparray` into `build/layout/` |
 | `make spectrum` | the whole circuit at the typical corner with a -6 dBFS sine, printing its SNDR |
-| `make signoff` | `signoff run signoff/mash.toml`, every row at every corner |
+| `make signoff` | `signoff run signoff/mash.toml`, every row at every corner (needs `make layout`) |
+| `make crossed` | each block's shortest bench at the crossed corners, outside CI |
 
 `.ci/run` installs Tcl and tcllib where they are missing, runs `make test`
-and `signoff run` on every configuration in `signoff/`, prints the pending
-list and ends with a line `N passed, N failed`.
+and `make layout`, then `signoff run` on every configuration in `signoff/`
+(`caparray`, `mash`, `ota1`), prints the pending list and ends with a line
+`N passed, N failed`.

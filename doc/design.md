@@ -120,9 +120,10 @@ millivolt on the integrators. In a stage-1 run with forced codes this added
 rms input-referred, too much for the sine. The configuration therefore runs
 at reltol = 3e-4 and trtol = 12. The DC benches (`dcstep`, `offset`,
 `power`, `reset_release`) set reltol = 1e-3 in their own control section:
-their readings average 158 samples through the sinc3, which takes the
-tolerance's noise down to a few tenths of a millivolt, and the run takes half
-the CPU. Every transient deck uses KLU as its linear solver.
+their readings average 158 samples through the sinc3, and on the same step
+at tt the looser tolerance moved the two readings by 0.17 and 0.12 mV and
+the gain by 0.037%, for 39% less CPU. The sine cannot take it: at 1e-3 it read
+42.9 dB, against 67.7 dB for the first cut at 3e-4. Every transient deck uses KLU as its linear solver.
 
 ## First OTA
 
