@@ -14,10 +14,6 @@ vinn inn_s 0 pwl(0 {vcm+0.2} {step_at} {vcm+0.2} {step_at+1n} {vcm-0.2})
 * the first half at -0.5 FS, the second at +0.5 FS.
 .control
 option klu
-* The Newton tolerance of 1e-3 cuts the run by about 40%. On the same step at
-* tt it moved the two readings by 0.17 and 0.12 mV and the gain by 0.037%
-* against 3e-4, far inside their rows; the sine keeps 3e-4.
-option reltol=1e-3
 save y1_0 y1_1 y2_0 y2_1 y2_2 y2_3
 tran 100n 34.99u 0.89u 2n
 linearize

@@ -11,9 +11,10 @@ vinn inn_s 0 {vcm-0.4*x}
 * its level after the operating point, so the reset comes after that.
 .control
 option klu
-* The Newton tolerance of 1e-3 cuts the run by about 40%. On the same step at
-* tt it moved the two readings by 0.17 and 0.12 mV and the gain by 0.037%
-* against 3e-4, far inside their rows; the sine keeps 3e-4.
+* The Newton tolerance of 1e-3 cuts the run by about 40%. Power is an
+* average, and the readings of this deck stand far from their limits. On the
+* extracted core the looser tolerance moved the DC-step readings at ss_hot by
+* 0.5% of full scale, so dcstep and offset keep 3e-4.
 option reltol=1e-3
 save xdut.sp xdut.sn xdut.vcmi xdut.v1p xdut.v1n xdut.v2p xdut.v2n
 tran 50n 6u 0 0.5n

@@ -178,9 +178,8 @@ not changed by them; the circuit is built as described here.
        on v1, about 4 mV rms at the input, which alone would cost the sine
        row its margin.
      - serious
-     - reltol = 3e-4 and trtol = 12 for the sine and the settling run
-       (0.05 mV); the DC benches average 158 samples and run at 1e-3, which
-       moved their readings by 0.2 mV at most (C1).
+     - reltol = 3e-4 and trtol = 12 for every bench whose figure needs it
+       (0.05 mV); only ``power`` and ``reset_release`` run at 1e-3 (C1).
      - A stage-1 run with forced codes against reltol = 1e-4; ``dcstep`` at
        tt at both tolerances.
    * - B6
@@ -212,8 +211,9 @@ its sign-off run and a 0.9 FS whole-circuit run at ss_cold.
      - serious
      - KLU in every transient deck; 8-cycle power-up from a set operating
        point instead of 20 cycles; both DC levels in one transient; one run
-       for every settling figure; reltol 1e-3 for the DC benches; fewer
-       fingers in the drawn OTA.
+       for every settling figure; reltol 1e-3 for the power and reset runs;
+       fewer fingers in the drawn OTA. The sign-off run still takes about
+       7 core-hours on 8 cores, so this stays open.
      - The CPU per bench and CI's wall time in the README.
    * - C2
      - C_v2 and C_h gave their charge before DAC 2, so v2 came within 40 mV

@@ -279,11 +279,22 @@ Two gates with one name after a merge
 CPU of the DC step
    The one-transient ``dcstep`` took 1987 s of CPU at tt with seven other
    simulations on the machine, 5.7 s a cycle, so the DC benches alone would
-   take more than two core-hours at every corner and sample. The DC benches
-   now run at reltol = 1e-3: on the same step at tt (3e-4: 2365 s, levels
-   -0.499969 and 0.499939 FS; 1e-3: 1444 s, -0.50018 and 0.50009 FS) the
-   readings moved by 0.17 and 0.12 mV. The sine at 1e-3 read 42.9 dB on this
-   round's circuit (the first cut read 67.7 dB at 3e-4), so it keeps 3e-4.
+   take more than two core-hours at every corner and sample. At reltol =
+   1e-3 on the schematic at tt (3e-4: 2365 s, levels -0.499969 and 0.499939
+   FS; 1e-3: 1444 s, -0.50018 and 0.50009 FS) the readings moved by 0.17 and
+   0.12 mV, and the sine at 1e-3 read 42.9 dB on this round's circuit (the
+   first cut read 67.7 dB at 3e-4), so the sine kept 3e-4.
+
+Gain error of -0.81% with the extracted core at reltol 1e-3
+   The first sign-off run with the drawn core read a gain error of -0.81% at
+   ss_hot and +0.16% at tt. The same step on the schematic at 1e-3 read
+   -0.040% at ss_hot, and on the extracted core at 3e-4 -0.003%. The looser
+   tolerance is not good enough for the extracted netlists, so ``dcstep``
+   and ``offset`` are back at 3e-4; ``power`` and ``reset_release`` keep
+   1e-3. On the way the array's substrate was found floating in the
+   extraction (no tap in the cell); it is tied to vss by a row of substrate
+   contacts below the array now, which did not move the gain (-0.98% at
+   1e-3 afterwards).
 
 Measurement code
 ----------------

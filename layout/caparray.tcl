@@ -318,6 +318,28 @@ lassign [block u2 $first2 0 $stage2 right $tops2 $bottoms2] first2 last2 left2 r
 rect m4 $last1 -300 $first2 300
 tag vss m4 [expr {($right1 + $left2) / 2}] 0
 
+# Substrate ties below the array, on vss. Without them the extracted
+# substrate is a floating node coupled to every bottom plate, and ngspice
+# lets it wander at a Newton tolerance of 1e-3.
+select top cell
+lassign [box values] bx1 by1 bx2 by2
+set joinx [expr {($right1 + $left2) / 2}]
+set ty [expr {$by1 - 600}]
+box values [expr {$bx1 + 200}] $ty [expr {$bx2 - 200}] [expr {$ty + 34}]
+sky130::subconn_draw
+box values [expr {$bx1 + 200}] [expr {$ty - 20}] [expr {$bx2 - 200}] [expr {$ty + 54}]
+paint mcon
+paint m1
+box values [expr {$joinx - 200}] [expr {$ty - 60}] [expr {$joinx + 200}] [expr {$ty + 94}]
+paint m1
+paint via1
+paint m2
+paint via2
+paint m3
+paint via3
+paint m4
+rect m4 [expr {$joinx - 200}] $ty [expr {$joinx + 200}] 0
+
 select top cell
 puts "caparray: [box values]"
 file mkdir [file dirname $gds]

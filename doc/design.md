@@ -84,7 +84,10 @@ on ph2l (from dac2 to the end of ph2), their bottom plates sit on vcm for
 ph2w (from ph2 to the end of dac2), and C_x2's bottom plate takes its DAC-1
 level from a second y1 decoder enabled by dac2. C_x2's top plate stays on
 the summing node for the whole of ph2, so it never floats while its bottom
-plate moves. v2's sides now stay within 0.62 to 1.26 V at every corner.
+plate moves. On the schematic v2's sides now stay within 0.62 to 1.26 V at
+every corner. With the extracted array v2's common mode rises after OTA2
+slews in ph1, and its upper side reaches 1.34 V at ss_cold, above the
+1.30 V that the OTA swing allows; that row is still open.
 
 ## Switches
 
@@ -118,12 +121,14 @@ With ngspice's default reltol of 1e-3 every time point may leave up to a
 millivolt on the integrators. In a stage-1 run with forced codes this added
 0.5 mV rms per cycle to v1, which the loop treats as input noise, about 4 mV
 rms input-referred, too much for the sine. The configuration therefore runs
-at reltol = 3e-4 and trtol = 12. The DC benches (`dcstep`, `offset`,
-`power`, `reset_release`) set reltol = 1e-3 in their own control section:
-their readings average 158 samples through the sinc3, and on the same step
-at tt the looser tolerance moved the two readings by 0.17 and 0.12 mV and
-the gain by 0.037%, for 39% less CPU. The sine cannot take it: at 1e-3 it read
-42.9 dB, against 67.7 dB for the first cut at 3e-4. Every transient deck uses KLU as its linear solver.
+at reltol = 3e-4 and trtol = 12. `power` and `reset_release` set reltol = 1e-3 in their own control section,
+which cuts their CPU by about 40%. Their figures are an average and readings
+far from their limits. The DC-step and offset benches tried the same: on the
+schematic at tt it moved the two readings by 0.17 and 0.12 mV, but on the
+extracted core at ss_hot it moved them by 0.5% of full scale (a gain error of
+-0.98% against -0.003% at 3e-4), so they keep 3e-4. The sine cannot take
+it either: at 1e-3 it read 42.9 dB, against 67.7 dB for the first cut at
+3e-4. Every transient deck uses KLU as its linear solver.
 
 ## First OTA
 
@@ -145,7 +150,9 @@ rose by 30% (a 390 uA tail at tt), which brings the fast-mode power to
 3.74 mW of the 4 mW allowed. The bias reference now uses an n+ diffusion
 resistor, whose resistance falls at cold and offsets the mobility, so
 iota1 at ss_cold is 16.1 uA instead of 13.5 uA (20 uA at tt). The slow
-corners still settle in 45 to 47 ns on the schematic. What is left is a
+corners still settle in 45 to 47 ns on the schematic, and in 50 to 52 ns
+with the extracted core, whose array adds about 1 pF to each summing node
+and to each output. What is left is a
 lower gm at high temperature and the high-resistance corner, and the
 input capacitance of the LVT pair; an NMOS input pair, which needs about a
 tenth of the area for the same offset, is the next step, and it moves vcmi
