@@ -122,7 +122,7 @@ those of 10cba8b), before the OTA1 layout was merged.
 
 The whole-circuit settling run (``ota1_settle``, the shortest bench that
 exercises the comparators, the clock generator, both stages and both OTAs)
-ran on the circuits of commit b3d0eb6, with the schematic core:
+ran on the circuits of commit 4190d75, with the schematic core:
 
 .. list-table::
    :header-rows: 1
