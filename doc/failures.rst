@@ -296,6 +296,15 @@ Gain error of -0.81% with the extracted core at reltol 1e-3
    contacts below the array now, which did not move the gain (-0.98% at
    1e-3 afterwards).
 
+Gain error of +0.85% at ff_hot with the extracted core (open)
+   At 3e-4 the extracted core meets the gain row at tt, ss_cold and ss_hot
+   (-0.009, -0.006 and -0.003%) but reads +0.85% at ff_hot. Six of the eight
+   sinc3 words of the -0.5 FS level read -0.500 FS and two read -0.527 and
+   -0.539: a burst of about 30 samples in which y1 and y2 no longer cancel.
+   OTA2 leaves 0.31% of v2 unsettled in ph1 at ff_hot on the extracted array,
+   which is the likely cause but has not been shown. The row stands in
+   ``signoff/pending`` with the OTA2 rows.
+
 Measurement code
 ----------------
 
