@@ -64,5 +64,6 @@ if (ifin_slow < 0.5 * idesign) | (ifin_slow > 2 * idesign)
 end
 echo "start_slow_us = $&start_slow_us"
 echo "ready_slow_us = $&ready_slow_us"
+rusage time
 .endc
 .end

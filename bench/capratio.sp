@@ -115,5 +115,6 @@ ac lin 1 1meg 1meg
 let c = ($fbpn_odd + (imag(i(vsumn)) - imag(i(vsump)))*scale)/2
 echo "fbpn $&c" >> caps.txt
 alter vbfbpn acmag = 0
+rusage time
 .endc
 .end

@@ -111,5 +111,6 @@ echo "loop_gain_db = $&loop_gain_db"
 echo "cm_loop_gain_db = $&cm_loop_gain_db"
 echo "ugf_hz = $&ugf"
 echo "cm_ugf_hz = $&cm_ugf"
+rusage time
 .endc
 .end

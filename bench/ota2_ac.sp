@@ -151,5 +151,6 @@ let booster_pm_deg = 180 + bph_u
 echo "booster_pm_deg = $&booster_pm_deg"
 echo "booster_loop_gain_db = $&booster_loop_gain_db"
 echo "booster_ugf_hz = $&booster_ugf"
+rusage time
 .endc
 .end

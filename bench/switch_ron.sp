@@ -11,5 +11,6 @@ dc vsource 0.5 1.3 0.02
 let ron = 1m/abs(i(vdrop))
 meas dc ron_max_ohm max ron
 meas dc ron_min_ohm min ron
+rusage time
 .endc
 .end

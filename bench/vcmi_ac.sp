@@ -71,5 +71,6 @@ echo "pm_ph2_deg = $&pm_ph2"
 echo "loop_gain_db = $&loop_gain_ph2_db"
 echo "ugf_ph1_hz = $&ugf_ph1"
 echo "ugf_ph2_hz = $&ugf_ph2"
+rusage time
 .endc
 .end
