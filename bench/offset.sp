@@ -9,8 +9,11 @@ vinn inn_s 0 {vcm}
 
 .control
 option klu
+* A DC reading averages the loop's own tolerance error away, so 1e-3 does here.
+option reltol=1e-3
 save y1_0 y1_1 y2_0 y2_1 y2_2 y2_3
-tran 100n 17.89u 0.89u 2n
+* Steps longer than 0.5 ns across a clock edge flipped the comparator latches.
+tran 100n 17.89u 0.89u 0.5n
 linearize
 wrdata codes.txt y1_0 y1_1 y2_0 y2_1 y2_2 y2_3
 rusage time

@@ -121,14 +121,23 @@ With ngspice's default reltol of 1e-3 every time point may leave up to a
 millivolt on the integrators. In a stage-1 run with forced codes this added
 0.5 mV rms per cycle to v1, which the loop treats as input noise, about 4 mV
 rms input-referred, too much for the sine. The configuration therefore runs
-at reltol = 3e-4 and trtol = 12. `power` and `reset_release` set reltol = 1e-3 in their own control section,
-which cuts their CPU by about 40%. Their figures are an average and readings
-far from their limits. The DC-step and offset benches tried the same: on the
-schematic at tt it moved the two readings by 0.17 and 0.12 mV, but on the
-extracted core at ss_hot it moved them by 0.5% of full scale (a gain error of
--0.98% against -0.003% at 3e-4), so they keep 3e-4. The sine cannot take
-it either: at 1e-3 it read 42.9 dB, against 67.7 dB for the first cut at
-3e-4. Every transient deck uses KLU as its linear solver.
+at reltol = 3e-4 and trtol = 12, and the benches whose figure is an average
+set 1e-3 in their own control section: `power`, `reset_release`, `dcstep`
+and `offset`. A DC reading averages that error over more than a hundred
+samples. On the extracted core at ss_hot the DC step read -0.034% at 1e-3
+against -0.003% at 3e-4, in 1593 s of CPU instead of 2252 s. The sine keeps
+3e-4.
+
+Every whole-circuit deck holds its time step to 0.5 ns. With the 2 ns that
+the DC-step, offset, sine and power decks first allowed, one step could
+straddle the end of ph2, and the integrator then landed a comparator's SR
+latch in its other state, with the output 0.15 V above the supply. At the
+end of ph2 this opened the DAC switches together with the top plates; a few
+times it happened a nanosecond earlier and gave C_I1 a wrong DAC-1 level,
+which read as a gain error of +0.85% at ff_hot and -0.98% at ss_hot at
+reltol 1e-3. A 0.5 ns limit cost 4% more CPU on a 13-cycle run at ff_hot,
+and no latch changed its state with the strobe high afterwards. Every
+transient deck uses KLU as its linear solver.
 
 ## First OTA
 
