@@ -15,16 +15,16 @@ xmbpd xbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 
 * gives the diode the drain voltage of the top sources
 xmbpc vbp vcp xbp vdd sky130_fd_pr__pfet_01v8_lvt w=3.3 l=0.5 ad=0.957 as=0.957 pd=7.18 ps=7.18
 xmbt vbt iref vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
-* tail bias, sets about 570 uA in the tail
+* tail bias, sets about 630 uA in the tail
 xmbtd vbt vbt vdd vdd sky130_fd_pr__pfet_01v8 w=3.25 l=3 ad=0.9425 as=0.9425 pd=7.08 ps=7.08
 * CMFB reference: a 1/40 copy of the folding node, so vbr is the control voltage that balances the
 * sinks and the output common mode settles at vcm.
 * half tail / 40
-xmrt vbr vbt vdd vdd sky130_fd_pr__pfet_01v8 w=12.4 l=3 ad=3.596 as=3.596 pd=25.38 ps=25.38
+xmrt vbr vbt vdd vdd sky130_fd_pr__pfet_01v8 w=13.6 l=3 ad=3.944 as=3.944 pd=27.78 ps=27.78
 * one output branch / 40
 xmrb vbr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * fixed sink / 40
-xmrs vbr iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmrs vbr iref vss vss sky130_fd_pr__nfet_01v8 w=5.75 l=4 ad=1.6675 as=1.6675 pd=12.08 ps=12.08
 * CMFB control device / 40
 xmrd vbr vbr vss vss sky130_fd_pr__nfet_01v8 w=1.43 l=1 ad=0.4147 as=0.4147 pd=3.44 ps=3.44
 xmbn vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -41,18 +41,19 @@ xmbcd vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=3 ad=0.435 as=0.435 pd
 xcdec vbr vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
 * tail and input pair
-* about 570 uA, L=3 holds the ratio to its diode
+* about 630 uA in two parts, L=3 holds the ratio to its diode
 xmtail tail vbt vdd vdd sky130_fd_pr__pfet_01v8 w=990 l=3 nf=99 ad=287.1 as=287.1 pd=2037 ps=2037
-* gm near 2.7 mS at ss_hot, Cgg at most 0.24 pF
-xmin1 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=16 ad=46.4 as=46.4 pd=329.3 ps=329.3
-* gm near 2.7 mS at ss_hot, Cgg at most 0.24 pF
-xmin2 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=16 ad=46.4 as=46.4 pd=329.3 ps=329.3
+xmtailb tail vbt vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=3 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+* The pair runs near weak inversion for gm/Id: about 4.4 mS at ss_hot with 0.68 pF of Cgg.
+* Its Cgg lowers the ph1 feedback factor, and 960 um settled worse in ph1 than 640 um.
+xmin1 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=640 l=0.35 nf=64 ad=185.6 as=185.6 pd=1317.1 ps=1317.1
+xmin2 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=640 l=0.35 nf=64 ad=185.6 as=185.6 pd=1317.1 ps=1317.1
 
 * folding sinks
 * fixed part of the sink, about half of its current
-xmsink1 foldn iref vss vss sky130_fd_pr__nfet_01v8 w=200 l=4 nf=80 ad=58 as=58 pd=446.4 ps=446.4
+xmsink1 foldn iref vss vss sky130_fd_pr__nfet_01v8 w=230 l=4 nf=92 ad=66.7 as=66.7 pd=513.4 ps=513.4
 * fixed part of the sink, about half of its current
-xmsink2 foldp iref vss vss sky130_fd_pr__nfet_01v8 w=200 l=4 nf=80 ad=58 as=58 pd=446.4 ps=446.4
+xmsink2 foldp iref vss vss sky130_fd_pr__nfet_01v8 w=230 l=4 nf=92 ad=66.7 as=66.7 pd=513.4 ps=513.4
 * CMFB-controlled part of the sink
 xmcm1 foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=57 l=1 nf=3 ad=16.53 as=16.53 pd=115.7 ps=115.7
 * CMFB-controlled part of the sink
@@ -108,13 +109,15 @@ xms1a outp ph1 sa1 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=
 xms2a outn ph1 sa2 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmr1a vcm ph2 sa1 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmr2a vcm ph2 sa2 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* thin-oxide switches on the control side leak far less than natives at 125 C
-xms1b cmfb ph1 sb1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xms2b cmfb ph1 sb2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmr1b vbr ph2 sb1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmr2b vbr ph2 sb2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Thin-oxide switches on the control side leak far less than natives at 125 C. They are LVT
+* because cmfb and vbr sit near 0.78 V, where a standard-threshold switch barely conducted at
+* ss_cold, so the refresh stalled and v2's common mode rose by up to 150 mV with the signal.
+xms1b cmfb ph1 sb1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms2b cmfb ph1 sb2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmr1b vbr ph2 sb1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmr2b vbr ph2 sb2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * The loop holds cmfb, so charge from ms1b and ms2b at the end of ph1 lands on cc1 and cc2 and
 * lifts the output common mode by about 12 mV at ff_hot. This dummy takes the same charge back as ph2 rises.
-xmdum cmfb ph2 cmfb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdum cmfb ph2 cmfb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends ota2
