@@ -20,7 +20,7 @@ xmbtd vbt vbt vdd vdd sky130_fd_pr__pfet_01v8 w=3.25 l=3 ad=0.9425 as=0.9425 pd=
 * CMFB reference: a 1/40 copy of the folding node, so vbr is the control voltage that balances the
 * sinks and the output common mode settles at vcm.
 * half tail / 40
-xmrt vbr vbt vdd vdd sky130_fd_pr__pfet_01v8 w=13.6 l=3 ad=3.944 as=3.944 pd=27.78 ps=27.78
+xmrt vbr vbt vdd vdd sky130_fd_pr__pfet_01v8 w=13.75 l=3 ad=3.9875 as=3.9875 pd=28.08 ps=28.08
 * one output branch / 40
 xmrb vbr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * fixed sink / 40
@@ -41,9 +41,9 @@ xmbcd vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=3 ad=0.435 as=0.435 pd
 xcdec vbr vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
 * tail and input pair
-* about 630 uA in two parts, L=3 holds the ratio to its diode
-xmtail tail vbt vdd vdd sky130_fd_pr__pfet_01v8 w=990 l=3 nf=99 ad=287.1 as=287.1 pd=2037 ps=2037
-xmtailb tail vbt vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=3 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+* about 630 uA in two equal parts, L=3 holds the ratio to its diode
+xmtaila tail vbt vdd vdd sky130_fd_pr__pfet_01v8 w=550 l=3 nf=55 ad=159.5 as=159.5 pd=1131.9 ps=1131.9
+xmtailb tail vbt vdd vdd sky130_fd_pr__pfet_01v8 w=550 l=3 nf=55 ad=159.5 as=159.5 pd=1131.9 ps=1131.9
 * The pair runs near weak inversion for gm/Id: about 4.4 mS at ss_hot with 0.68 pF of Cgg.
 * Its Cgg lowers the ph1 feedback factor, and 960 um settled worse in ph1 than 640 um.
 xmin1 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=640 l=0.35 nf=64 ad=185.6 as=185.6 pd=1317.1 ps=1317.1
