@@ -211,9 +211,11 @@ its sign-off run and a 0.9 FS whole-circuit run at ss_cold.
      - serious
      - KLU in every transient deck; 8-cycle power-up from a set operating
        point instead of 20 cycles; both DC levels in one transient; one run
-       for every settling figure; reltol 1e-3 for the power and reset runs;
-       fewer fingers in the drawn OTA. The sign-off run still takes about
-       7 core-hours on 8 cores, so this stays open.
+       for every settling figure; reltol 1e-3 for the power, reset, DC-step
+       and offset runs (the last two once a 0.5 ns time step had stopped the
+       simulator flipping comparator latches); fewer fingers in the drawn
+       OTA. The sign-off run still takes several core-hours, so this stays
+       open.
      - The CPU per bench and CI's wall time in the README.
    * - C2
      - C_v2 and C_h gave their charge before DAC 2, so v2 came within 40 mV

@@ -150,6 +150,30 @@ OTA1 offset at the limit
    open: meeting it needs a larger input pair, whose capacitance costs
    settling. The whole-circuit offset row is the figure that counts.
 
+OTA2 with the extracted array: phase-2 residual and common mode
+   With the drawn array OTA2 left 0.73% of v2 unsettled at the end of ph2 at
+   ss_hot and 0.42% at the end of ph1 at ss_cold, and v2's common mode rose
+   by 148 mV at ss_cold, taking its upper side to 1.34 V. At ss_cold the
+   CMFB control switches (standard threshold, near 0.78 V) barely conducted,
+   so the refresh capacitors never shared their charge. They are LVT now,
+   and the common-mode loop gain at 10 Hz is still 60 dB at ff_hot. The
+   input pair went from 160 to 640 um (4.4 mS instead of 2.85 mS at ss_hot),
+   with 11% more tail current in two equal halves, at 3.90 mW in all in fast
+   mode. Tried on the way and dropped: 30% more top-source current (ph1 at
+   ss_hot 0.37 to 0.34%, ph2 0.73 to 0.85%, 0.15 mW more); a 960 um pair
+   (ph1 0.30% against 0.16%, its gate capacitance lowers the ph1 feedback
+   factor); doubled refresh capacitors (ph1 0.33 to 0.54% at ss_cold); a
+   half-size CMFB control device (its 1/40 replica misses the control
+   voltage by -11 to +15 mV); a 990 plus 100 um tail split, whose
+   operating point failed to converge at ff_cold_high_supply. The phase-1
+   residual is still open (0.32% at ss_cold, 0.36% at ff_hot): OTA2 settles
+   to 0.03% of v2, and the rest is a fixed step that the floating second
+   summing nodes take just before ph1, which the schematic core does not
+   show (0.034% at ff_hot). The reset run's common-mode figure, 110.6 mV
+   at ss_cold before, reads 16.7 mV with this OTA2: the first summing nodes
+   had stood away from vcmi because v2's common mode reached them through
+   the feedback capacitors.
+
 Comparator and clock generator
 ------------------------------
 
@@ -289,21 +313,37 @@ Gain error of -0.81% with the extracted core at reltol 1e-3
    The first sign-off run with the drawn core read a gain error of -0.81% at
    ss_hot and +0.16% at tt. The same step on the schematic at 1e-3 read
    -0.040% at ss_hot, and on the extracted core at 3e-4 -0.003%. The looser
-   tolerance is not good enough for the extracted netlists, so ``dcstep``
-   and ``offset`` are back at 3e-4; ``power`` and ``reset_release`` keep
+   tolerance looked not good enough for the extracted netlists, so ``dcstep``
+   and ``offset`` went back to 3e-4 (the cause was found later, see the
+   comparator latches below); ``power`` and ``reset_release`` keep
    1e-3. On the way the array's substrate was found floating in the
    extraction (no tap in the cell); it is tied to vss by a row of substrate
    contacts below the array now, which did not move the gain (-0.98% at
    1e-3 afterwards).
 
-Gain error of +0.85% at ff_hot with the extracted core (open)
-   At 3e-4 the extracted core meets the gain row at tt, ss_cold and ss_hot
-   (-0.009, -0.006 and -0.003%) but reads +0.85% at ff_hot. Six of the eight
-   sinc3 words of the -0.5 FS level read -0.500 FS and two read -0.527 and
-   -0.539: a burst of about 30 samples in which y1 and y2 no longer cancel.
-   OTA2 leaves 0.31% of v2 unsettled in ph1 at ff_hot on the extracted array,
-   which is the likely cause but has not been shown. The row stands in
-   ``signoff/pending`` with the OTA2 rows.
+Comparator latches flipped by the simulator at the end of ph2
+   The gain row read +0.85% at ff_hot with the extracted core (-0.009 to
+   -0.003% at the other corners). Six of the eight sinc3 words of the
+   -0.5 FS level read -0.500 FS and two read -0.527 and -0.539, which a
+   difference-equation run reproduces with a single cycle in which DAC 1
+   gives one level more than the code. Rerun with the same .spiceinit as
+   the sign-off (ngbehavior hsa), the deck gave the same codes and showed the
+   low comparator of quantiser 1 changing its decision 52 ns after its
+   strobe, 1.4 ns before ph2 ended, twice within the level, so the DAC-1
+   switches moved too late for OTA1 to follow. Many more latches changed
+   state exactly at the end of ph2, where they opened the DAC switches
+   together with the top plates. Each change happened in one time step of
+   0.9 to 1.7 ns that straddled a clock edge, with the output overshooting
+   the supply by 0.15 V. With trtol = 1, or with the time step held to
+   0.5 ns, the same cycles keep their decisions, so the integrator jumped to
+   the latch's other state and the circuit did not. The DC-step, offset,
+   sine and power decks had allowed 2 ns; every whole-circuit deck now holds
+   0.5 ns, as the settling and reset decks already did. The ff_hot step
+   then reads +0.003% with no latch changing state while its strobe is
+   high in 340 cycles (2947 s of CPU against 2258 s), and trtol = 7 instead
+   cost 36% on a 13-cycle run. The -0.98% at ss_hot at reltol 1e-3 was the
+   same fault: with the 0.5 ns step that run reads -0.034%, so ``dcstep``
+   and ``offset`` now run at 1e-3.
 
 Measurement code
 ----------------

@@ -85,9 +85,8 @@ ph2w (from ph2 to the end of dac2), and C_x2's bottom plate takes its DAC-1
 level from a second y1 decoder enabled by dac2. C_x2's top plate stays on
 the summing node for the whole of ph2, so it never floats while its bottom
 plate moves. On the schematic v2's sides now stay within 0.62 to 1.26 V at
-every corner. With the extracted array v2's common mode rises after OTA2
-slews in ph1, and its upper side reaches 1.34 V at ss_cold, above the
-1.30 V that the OTA swing allows; that row is still open.
+every corner, and with the extracted array within 0.60 to 1.22 V (see
+Second OTA for the common mode).
 
 ## Switches
 
@@ -172,3 +171,30 @@ Gain boosting of the NMOS cascodes was tried, as in OTA2. It gave 74 to
 slowly after the pair slewed, so it is not used. The CMFB control device
 was widened instead (54/2 um), which keeps it out of triode in economy
 mode, and the gain is 65 to 72 dB over the corners.
+
+## Second OTA
+
+OTA2 is a folded cascode like OTA1, with gain boosters on its NMOS
+cascodes, because a feedback factor of 0.1 in ph2 needs more than 66 dB to
+hold the stage-2 pole. Its LVT PMOS pair is 640 um wide at L = 0.35 um and
+runs near weak inversion, which gives 4.4 mS at ss_hot for 0.68 pF of gate
+capacitance, and the tail carries about 630 uA at tt in two equal halves.
+With the extracted array the 160 um pair of the first cut left 0.73% of v2
+unsettled at the end of ph2 at ss_hot; the wider pair leaves 0.044%.
+
+The switched-capacitor CMFB refreshes its two 0.2 pF capacitors between
+vcm and vbr in ph2 and joins them to the outputs in ph1. On the control side
+(cmfb and vbr, near 0.78 V) the switches are LVT, as in OTA1. With
+standard-threshold devices there they barely conducted at ss_cold, so the
+refresh capacitors never shared their charge, and v2's common mode drifted
+up with the signal to 148 mV, taking its upper side to 1.34 V. It now stays
+within 16 mV of vcm at ss_cold and 29 mV at ff_hot.
+
+What OTA2 does not meet yet is the phase-1 residual at ss_cold and ff_hot:
+OTA2 settles to 0.03% of v2, but the second summing nodes, which float once
+dac2 and ph2w fall just before ph1, take a fixed step of 1 to 2 mV, and
+the capacitors that sample v2 in ph1 see part of it. The schematic core
+shows no such step, and the most likely path, not shown yet, is the array's
+uneven coupling from those nodes to the floating top plates of C_h, C_v2
+and C_dac2 (27.5 against 13.3 fF to C_h).
+
