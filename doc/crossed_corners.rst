@@ -186,6 +186,39 @@ upper side reaches 1.37 V and its common mode 175 mV at ss_cold with fast
 passives: both belong to the open OTA2 rows (its CMFB recovery and its
 phase-1 load), and the low-supply fast corner is one more case for them.
 
+The two OTA2 cases were run again on commit bac37e1, after OTA2 got LVT
+switches on its CMFB control side, a 640 um input pair and 11% more tail
+current (same configuration, schematic core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - OTA1 settling
+     - OTA2 ph1 residual
+     - OTA2 ph2 residual
+     - v2 high, low
+     - v2 common mode
+   * - ss_cold_rc_low
+     - 27.7 ns
+     - 0.077%
+     - 0.002%
+     - 1.203, 0.576 V
+     - -25 mV
+   * - ff_hot_low_supply
+     - 35.1 ns
+     - 0.558%
+     - 0.025%
+     - 1.232, 0.606 V
+     - 75 mV
+
+The common mode and swing at ss_cold with fast passives are mended. At
+ff_hot with a 1.62 V supply the phase-1 residual is unchanged and v2's
+common mode is now 75 mV above vcm (63 mV before), against 40 mV. Both
+stand in ``signoff/pending`` under ``crossed_ota2``; on the schematic core
+the locked ff_hot corner reads 0.034%, so this residual comes from the low
+supply, not from the array.
+
 Among the block benches nothing failed a row. Two things were found and
 mended or noted:
 
