@@ -337,8 +337,12 @@ Comparator latches flipped by the simulator at the end of ph2
    the supply by 0.15 V. With trtol = 1, or with the time step held to
    0.5 ns, the same cycles keep their decisions, so the integrator jumped to
    the latch's other state and the circuit did not. The DC-step, offset,
-   sine and power decks had allowed 2 ns; every whole-circuit deck now holds
-   0.5 ns, as the settling and reset decks already did. The ff_hot step
+   sine and power decks had allowed 2 ns; the DC-step and offset decks now
+   hold 0.5 ns, as the settling and reset decks already did, and the power
+   deck, whose 400 ns economy cycles would take 800 points each at 0.5 ns,
+   keeps 2 ns with trtol = 7. The sine keeps 2 ns and trtol = 12 (open): at
+   0.5 ns its record ran for more than 100 minutes of CPU in CI, which would
+   take CI's wall time to its limit. The ff_hot step
    then reads +0.003% with no latch changing state while its strobe is
    high in 340 cycles (2947 s of CPU against 2258 s), and trtol = 7 instead
    cost 36% on a 13-cycle run. The -0.98% at ss_hot at reltol 1e-3 was the

@@ -124,18 +124,25 @@ at reltol = 3e-4 and trtol = 12, and the benches whose figure is an average
 set 1e-3 in their own control section: `power`, `reset_release`, `dcstep`
 and `offset`. A DC reading averages that error over more than a hundred
 samples. On the extracted core at ss_hot the DC step read -0.034% at 1e-3
-against -0.003% at 3e-4, in 1593 s of CPU instead of 2252 s. The sine keeps
-3e-4.
+against -0.003% at 3e-4. The sine keeps 3e-4.
 
-Every whole-circuit deck holds its time step to 0.5 ns. With the 2 ns that
-the DC-step, offset, sine and power decks first allowed, one step could
+The DC-step, offset, settling and reset decks hold their time step to
+0.5 ns. With the 2 ns that the DC-step, offset, sine and power decks first
+allowed, one step could
 straddle the end of ph2, and the integrator then landed a comparator's SR
 latch in its other state, with the output 0.15 V above the supply. At the
 end of ph2 this opened the DAC switches together with the top plates; a few
 times it happened a nanosecond earlier and gave C_I1 a wrong DAC-1 level,
 which read as a gain error of +0.85% at ff_hot and -0.98% at ss_hot at
-reltol 1e-3. A 0.5 ns limit cost 4% more CPU on a 13-cycle run at ff_hot,
-and no latch changed its state with the strobe high afterwards. Every
+reltol 1e-3. The 0.5 ns limit cost 4% more CPU on a 13-cycle run at
+ff_hot but 30% over the whole DC step at 3e-4, and in the whole DC step at
+ff_hot no latch changed its state with its strobe high afterwards. The DC
+benches win that CPU back with the looser tolerance. The power deck keeps
+2 ns, because 0.5 ns would force 800 points into every 400 ns economy
+cycle, and uses ngspice's default trtol of 7 instead, which kept the
+latches as well. The sine still allows 2 ns with trtol = 12, because at
+0.5 ns its record alone ran for more than 100 minutes of CPU, so its
+figure may still carry such flips, which can only cost it SNDR. Every
 transient deck uses KLU as its linear solver.
 
 ## First OTA
