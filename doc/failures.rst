@@ -340,7 +340,8 @@ Comparator latches flipped by the simulator at the end of ph2
    sine and power decks had allowed 2 ns; the DC-step and offset decks now
    hold 0.5 ns, as the settling and reset decks already did, and the power
    deck, whose 400 ns economy cycles would take 800 points each at 0.5 ns,
-   keeps 2 ns with trtol = 7. The sine keeps 2 ns and trtol = 12 (open): at
+   keeps 2 ns with trtol = 7, which left one flip in its 48 fast-mode
+   cycles. The sine keeps 2 ns and trtol = 12 (open): at
    0.5 ns its record ran for more than 100 minutes of CPU in CI, which would
    take CI's wall time to its limit. The ff_hot step
    then reads +0.003% with no latch changing state while its strobe is

@@ -139,8 +139,9 @@ ff_hot but 30% over the whole DC step at 3e-4, and in the whole DC step at
 ff_hot no latch changed its state with its strobe high afterwards. The DC
 benches win that CPU back with the looser tolerance. The power deck keeps
 2 ns, because 0.5 ns would force 800 points into every 400 ns economy
-cycle, and uses ngspice's default trtol of 7 instead, which kept the
-latches as well. The sine still allows 2 ns with trtol = 12, because at
+cycle, and uses ngspice's default trtol of 7 instead, which made the
+flips rare but not absent (one comparator in 48 fast-mode cycles, at the
+end of ph2) for an average and a DC reading with a wide limit. The sine still allows 2 ns with trtol = 12, because at
 0.5 ns its record alone ran for more than 100 minutes of CPU, so its
 figure may still carry such flips, which can only cost it SNDR. Every
 transient deck uses KLU as its linear solver.
