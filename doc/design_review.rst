@@ -231,7 +231,11 @@ its sign-off run and a 0.9 FS whole-circuit run at ss_cold.
      - serious
      - Stage-1 charge in one step, DAC 1 earlier, 30% more OTA1 current,
        a bias resistor that holds the current at cold. 45.0 and 46.8 ns on
-       the schematic; still open.
+       the schematic and 50.4 and 51.3 ns with the extracted core; still
+       open. The plan is wrong here: with the LVT PMOS pair that its offset
+       budget asks for (3.3 pF) and the wait for DAC 1, 45 ns at the slow
+       corners does not fit the 4 mW. An NMOS input pair, which moves vcmi
+       and every top-plate switch, is the next attempt.
      - ``ota1_settling`` (pending, with its attempts).
    * - C4
      - OTA1 gain 62.5 dB at ff_hot in economy mode.
