@@ -58,51 +58,102 @@ registers them on the rising edge.
 
 ## Results
 
-Every figure below comes from the sign-off run of commit ae4b287 (the
-command `signoff run signoff/mash.toml`, all corners, 8 cores). All are on
-the schematic netlists with estimated wire loads: the core is not drawn
-yet, so no figure is from an extracted layout. Figures from the behavioural
-model and the logic do not exist yet; those rows stand in `signoff/pending`.
-ngspice devices are silent in transient, so the transistor SNDR is
-quantisation and distortion alone.
+The figures below come from one clean-clone CI run of commit bac37e1
+(`.ci/run` with an empty HOME on an 8-core machine), which ran `signoff run`
+on `caparray`, `mash` and `ota1`, except where a row names another run. The
+whole-circuit benches simulate the extracted core (`ota1` and `caparray`
+from their layouts, with parasitic capacitance) and every other block from
+its schematic netlist with junction areas and estimated wire loads. The
+behavioural model and the logic are not built yet, so their rows
+(`sndr_fast`, `sndr_economy`, `model_agreement`, `logic_*`) stand in
+`signoff/pending`, as does every row below that is not met. ngspice devices
+are silent in transient, so the transistor SNDR is quantisation and
+distortion alone.
+
+Two benches differ from that run. Its power bench, then held to 0.5 ns
+steps, was stopped after 63 minutes, because its 400 ns economy cycles took
+too long for CI; the power rows below come from a separate run of the
+committed power deck (2 ns steps, trtol 7) with the sign-off's own ngspice
+start-up file on the same extracted netlists. That run had not finished its
+economy record when this was written, so the two economy rows give the
+`signoff sim` run of commit aba1cf4, which has this round's OTA2 with its
+tail in 990 and 100 um parts instead of two equal 550 um halves. The sine below was run at
+0.5 ns; the committed sine deck keeps 2 ns to stay inside CI's time, as it
+was before this round (see Cost).
 
 | row | figure | limit | where | status |
 |---|---|---|---|---|
-| sine_typical | 67.7 dB | >= 60 dB | tt | met |
-| gain | -0.027% (worst of -0.027 to -0.003%) | +-0.5% | ss_hot | met |
-| offset | 3.78 mV (worst of 6 mismatch samples, -3.52 to 3.78) | +-6 mV | tt | met |
-| power_fast | 3.43 mW | <= 4 mW | tt | met |
-| power_economy | 0.964 mW | <= 1.3 mW | tt | met |
-| ota1_gain | 62.5 dB (62.5 to 71.5, both modes) | >= 60 dB | ff_hot, eco | met |
-| ota1_settling | 50.5 ns (32.1 to 50.5) | <= 45 ns | ss_cold | missed, pending |
-| cap_ratio | 0.067% (8 mismatch samples) | +-0.5% | tt | met |
-| ota1_stability | 81.7 deg | >= 60 deg | ff_hot, eco | met |
-| ota1_cm_stability | 81.1 deg | >= 45 deg | ss_cold, eco | met |
-| ota2_stability | 89.1 deg | >= 60 deg | ff_hot, eco | met |
-| ota2_cm_stability | 78.2 deg | >= 45 deg | ss_hot | met |
-| bias_startup | 0 us (settled before the supply reached 90%, both modes) | <= 10 us | all | met |
-| sndr_fast, sndr_economy, model_agreement | not run | | | model not built |
-| logic_* | not run | | | logic not built |
+| sine_typical | 65.0 dB (with the time step held to 0.5 ns) | >= 60 dB | tt | met |
+| gain | -0.067% (all corners -0.067 to -0.031%) | +-0.5% | ff_hot | met |
+| offset | 3.64 mV (6 mismatch samples, -2.71 to 3.64) | +-6 mV | tt | met |
+| power_fast | 3.895 mW (separate run) | <= 4 mW | tt | met |
+| power_economy | 1.064 mW (run of commit aba1cf4, see below) | <= 1.3 mW | tt | met there |
+| ota1_gain | 65.1 dB (65.1 to 72.4, both modes) | >= 60 dB | ss_hot, fast | met |
+| ota1_settling | 51.3 ns (41.6 to 51.3; 50.4 at ss_cold) | <= 45 ns | ss_hot | missed, pending |
+| cap_ratio | 0.037% (8 mismatch samples) | +-0.5% | tt | met |
+| ota1_stability | 78.3 deg | >= 60 deg | ff_hot, economy | met |
+| ota1_cm_stability | 94.4 deg | >= 45 deg | tt, economy | met |
+| ota2_stability | 85.5 deg | >= 60 deg | ff_hot, fast | met |
+| ota2_cm_stability | 77.2 deg | >= 45 deg | ss_hot, fast | met |
+| ota2_booster_stability | 63.9 deg | >= 45 deg | tt, economy | met |
+| vcmi_stability | 58.2 deg | >= 45 deg | ss_cold | met |
+| bias_startup | 0 us (current within 2% before the supply reaches 90%, both modes) | <= 10 us | all | met |
 
 The project's own rows:
 
 | row | figure | limit | where | status |
 |---|---|---|---|---|
-| fb_trio_match | 0.044% | +-0.05% | tt, 8 samples | met |
-| fb_s1_match | -0.044% | +-0.3% | tt, 8 samples | met |
-| dac2_i2_match | -0.077% | +-0.3% | tt, 8 samples | met |
-| ota2_ph1_settling | 0.095% | <= 0.1% | ss_cold | met |
+| bias_startup_slow | 0 us on the 1 ms ramp, both modes | <= 10 us | all | met |
+| fb_trio_match | -0.041% | +-0.05% | tt, 8 samples | met |
+| fb_s1_match | 0.050% | +-0.3% | tt, 8 samples | met |
+| dac2_i2_match | 0.084% | +-0.3% | tt, 8 samples | met |
+| v2_dac2_match | -0.069% | +-0.3% | tt, 8 samples | met |
+| ota2_ph1_settling | 0.36% (0.085 to 0.36) | <= 0.1% | ff_hot | missed, pending |
+| ota2_ph2_settling | 0.054% | <= 0.1% | ss_cold | met |
+| v2_swing_high, v2_swing_low | 1.223 V, 0.589 V | <= 1.30 V, >= 0.45 V | ff_hot | met |
+| v2_common_mode | 28.6 mV (-16.1 to 28.6) | +-40 mV | ff_hot | met |
 | switch_ron | 238 ohm | <= 1000 ohm | ss_cold | met |
-| reset_common_mode | 40.7 mV (38.6 mV in the cycles before the reset) | <= 50 mV | ss_cold | met |
-| reset_empties_v1, _v2 | 0.49 mV, 0.002 mV | <= 5 mV | ss_cold | met |
-| economy_conversion | 0.002% FS | +-0.3% FS | tt | met |
+| reset_common_mode | 16.7 mV | <= 50 mV | ss_cold | met |
+| reset_empties_v1, _v2 | 1.00 mV, 0.47 mV | <= 5 mV | ss_cold | met |
+| economy_conversion | 0.005% FS (run of commit aba1cf4, see below) | +-0.3% FS | tt | met there |
 
-One whole-circuit clock cycle costs 8.7 s of CPU at tt (the sine record,
-4916 s for 564 cycles, with eight simulations sharing eight cores), about
-three times the plan's estimate. The sign-off run took 85 minutes, and CI
-took about as long. The sine record alone runs 82 minutes, so CI cannot
-come down to its 30-minute aim without a cheaper simulation of the clock
-generator and comparators, and nothing was cut to reach it.
+The drawn cells pass their own configurations: `ota1` (DRC, LVS,
+extraction, `ota1_gain` on the extracted OTA alone) and `caparray` (DRC,
+LVS, extraction, `cap_ratio`, and the planted layout fault caught by LVS).
+
+### Cost
+
+CPU of each whole-circuit bench in the same run (ngspice's analysis time,
+with eight simulations sharing eight cores), against the plan's targets of
+about 3 s a cycle, 30 minutes for the longest run and 3 core-hours for the
+sign-off run:
+
+| bench | runs | CPU | per run |
+|---|---|---|---|
+| dcstep | 4 | 9697 s | 2527 s |
+| offset | 6 | 7579 s | 1333 s |
+| sine | 1 | 6308 s | 6308 s |
+| ota1_settle | 4 | 1609 s | 422 s |
+| reset_release | 1 | 409 s | 409 s |
+| power | 1 | stopped after 63 minutes | |
+| every other bench, in all three configurations | 61 | 45 s | under 5 s |
+
+The sign-off run therefore still takes about 7 core-hours, and CI's wall
+time was 108 minutes, set by the sine, which took 105 minutes at 0.5 ns.
+The committed sine deck keeps 2 ns, at which the same record took 4077 s
+in the clean-clone CI run of commit d15491b, whose wall time was 70
+minutes. Both targets are missed, and on a 2-core machine the sign-off run
+would not finish inside CI's 120 minutes.
+What was tried, each measured: KLU (41% less at identical codes), an
+8-cycle power-up from a set operating point instead of 20 cycles, one
+transient for both DC levels, one settling run for both OTAs, reltol 1e-3
+for the power, reset, DC-step and offset runs, and fewer fingers in the
+drawn OTA1. The DC-step and offset decks now also hold their time step to
+0.5 ns, which costs about as much as the looser tolerance saves, because
+the 2 ns steps let the simulator flip the comparator latches (see
+`doc/failures.rst`). Not tried yet: fewer devices and time points in the
+clock generator, comparators and DAC decoders, and a shorter sine record
+on transistors with the long spectra on the model.
 
 ## Using it
 
@@ -122,5 +173,5 @@ listed in `signoff/pending` with its reason.
 
 `.ci/run` installs Tcl and tcllib where they are missing, runs `make test`
 and `make layout`, then `signoff run` on every configuration in `signoff/`
-(`caparray`, `mash`, `ota1`), prints the pending list and ends with a line
-`N passed, N failed`.
+(`caparray`, `mash`, `ota1`), prints the CPU of each bench, the pending
+list and the wall time, and ends with a line `N passed, N failed`.
