@@ -87,7 +87,7 @@ was before this round (see Cost).
 | gain | -0.067% (all corners -0.067 to -0.031%) | +-0.5% | ff_hot | met |
 | offset | 3.64 mV (6 mismatch samples, -2.71 to 3.64) | +-6 mV | tt | met |
 | power_fast | 3.895 mW (separate run) | <= 4 mW | tt | met |
-| power_economy | 1.064 mW (run of commit aba1cf4, see below) | <= 1.3 mW | tt | met there |
+| power_economy | 1.064 mW (run of commit aba1cf4, see above) | <= 1.3 mW | tt | met there |
 | ota1_gain | 65.1 dB (65.1 to 72.4, both modes) | >= 60 dB | ss_hot, fast | met |
 | ota1_settling | 51.3 ns (41.6 to 51.3; 50.4 at ss_cold) | <= 45 ns | ss_hot | missed, pending |
 | cap_ratio | 0.037% (8 mismatch samples) | +-0.5% | tt | met |
@@ -115,7 +115,7 @@ The project's own rows:
 | switch_ron | 238 ohm | <= 1000 ohm | ss_cold | met |
 | reset_common_mode | 16.7 mV | <= 50 mV | ss_cold | met |
 | reset_empties_v1, _v2 | 1.00 mV, 0.47 mV | <= 5 mV | ss_cold | met |
-| economy_conversion | 0.005% FS (run of commit aba1cf4, see below) | +-0.3% FS | tt | met there |
+| economy_conversion | 0.005% FS (run of commit aba1cf4, see above) | +-0.3% FS | tt | met there |
 
 The drawn cells pass their own configurations: `ota1` (DRC, LVS,
 extraction, `ota1_gain` on the extracted OTA alone) and `caparray` (DRC,
