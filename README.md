@@ -74,10 +74,10 @@ Two benches differ from that run. Its power bench, then held to 0.5 ns
 steps, was stopped after 63 minutes, because its 400 ns economy cycles took
 too long for CI; the power rows below come from a separate run of the
 committed power deck (2 ns steps, trtol 7) with the sign-off's own ngspice
-start-up file on the same extracted netlists. That run had not finished its
-economy record when this was written, so the two economy rows give the
-`signoff sim` run of commit aba1cf4, which has this round's OTA2 with its
-tail in 990 and 100 um parts instead of two equal 550 um halves. The sine below was run at
+start-up file on the same extracted netlists (commit 451d10f). In it four
+comparator latches flipped at the end of ph2 in the 179 economy cycles and
+one in the 48 fast ones, the simulator fault that `doc/failures.rst`
+describes. The sine below was run at
 0.5 ns; the committed sine deck keeps 2 ns to stay inside CI's time, as it
 was before this round (see Cost).
 
@@ -87,7 +87,7 @@ was before this round (see Cost).
 | gain | -0.067% (all corners -0.067 to -0.031%) | +-0.5% | ff_hot | met |
 | offset | 3.64 mV (6 mismatch samples, -2.71 to 3.64) | +-6 mV | tt | met |
 | power_fast | 3.895 mW (separate run) | <= 4 mW | tt | met |
-| power_economy | 1.064 mW (run of commit aba1cf4, see above) | <= 1.3 mW | tt | met there |
+| power_economy | 1.067 mW (separate run) | <= 1.3 mW | tt | met |
 | ota1_gain | 65.1 dB (65.1 to 72.4, both modes) | >= 60 dB | ss_hot, fast | met |
 | ota1_settling | 51.3 ns (41.6 to 51.3; 50.4 at ss_cold) | <= 45 ns | ss_hot | missed, pending |
 | cap_ratio | 0.037% (8 mismatch samples) | +-0.5% | tt | met |
@@ -115,7 +115,7 @@ The project's own rows:
 | switch_ron | 238 ohm | <= 1000 ohm | ss_cold | met |
 | reset_common_mode | 16.7 mV | <= 50 mV | ss_cold | met |
 | reset_empties_v1, _v2 | 1.00 mV, 0.47 mV | <= 5 mV | ss_cold | met |
-| economy_conversion | 0.005% FS (run of commit aba1cf4, see above) | +-0.3% FS | tt | met there |
+| economy_conversion | 0.005% FS (separate run) | +-0.3% FS | tt | met |
 
 The drawn cells pass their own configurations: `ota1` (DRC, LVS,
 extraction, `ota1_gain` on the extracted OTA alone) and `caparray` (DRC,
@@ -135,7 +135,7 @@ sign-off run:
 | sine | 1 | 6308 s | 6308 s |
 | ota1_settle | 4 | 1609 s | 422 s |
 | reset_release | 1 | 409 s | 409 s |
-| power | 1 | stopped after 63 minutes | |
+| power (separate run, machine less loaded) | 1 | 2116 s | 2116 s |
 | every other bench, in all three configurations | 61 | 45 s | under 5 s |
 
 The sign-off run therefore still takes about 7 core-hours, and CI's wall
