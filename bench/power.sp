@@ -16,7 +16,8 @@ option klu
 option reltol=1e-3
 * A 0.5 ns step limit would force 800 points into every 400 ns economy cycle,
 * so this deck keeps 2 ns. The default truncation tolerance makes the
-* simulator's latch flips at the clock edges rare (one in 48 fast cycles).
+* simulator's latch flips at the clock edges rare (one in 48 fast and four in
+* 179 economy cycles).
 option trtol=7
 save i(vsupply) vdd inp_s inn_s y1_0 y1_1 y2_0 y2_1 y2_2 y2_3
 tran 2n 4.8u 0 2n

@@ -140,8 +140,8 @@ ff_hot no latch changed its state with its strobe high afterwards. The DC
 benches win that CPU back with the looser tolerance. The power deck keeps
 2 ns, because 0.5 ns would force 800 points into every 400 ns economy
 cycle, and uses ngspice's default trtol of 7 instead, which made the
-flips rare but not absent (one comparator in 48 fast-mode cycles, at the
-end of ph2) for an average and a DC reading with a wide limit. The sine still allows 2 ns with trtol = 12, because at
+flips rare but not absent (one in 48 fast-mode and four in 179 economy
+cycles, at the end of ph2) for an average and a DC reading with a wide limit. The sine still allows 2 ns with trtol = 12, because at
 0.5 ns its record alone ran for more than 100 minutes of CPU, so its
 figure may still carry such flips, which can only cost it SNDR. Every
 transient deck uses KLU as its linear solver.
