@@ -81,6 +81,11 @@ describes. The sine below was run at
 0.5 ns; the committed sine deck keeps 2 ns to stay inside CI's time, as it
 was before this round (see Cost).
 
+Not run: the whole CI on the final commit. It differs from bac37e1 in the
+power deck (the separate run above), the sine deck's 2 ns step, whose
+SNDR on this round's circuit has not been measured, the pending list and
+the documents.
+
 | row | figure | limit | where | status |
 |---|---|---|---|---|
 | sine_typical | 65.0 dB (with the time step held to 0.5 ns) | >= 60 dB | tt | met |
