@@ -10,7 +10,7 @@ vph1 ph1 0 0
 vph2 ph2 0 {vdd}
 
 * references of the integrating phase, input common mode
-vcmi_src cmi_src 0 0.5
+vcmi_src cmi_src 0 {vcm}
 rcmi cmi_src cmi 1k
 
 * differential loop: x1, broken at both outputs by Middlebrook's double injection
@@ -73,6 +73,10 @@ e3on o3n 0 o2n 0 1
 e3sp s3p 0 s2p 0 1
 e3sn s3n 0 s2n 0 1
 lcm3 s2a x3.cmfb 1e12
+
+* The extracted OTA found no operating point at ff_hot in economy mode from
+* the default start, so the outputs and control nodes start near their levels.
+.nodeset v(ap)=0.9 v(an)=0.9 v(o2p)=0.9 v(o2n)=0.9 v(x1.cmfb)=0.75 v(x2.cmfb)=0.75 v(x3.cmfb)=0.75
 
 .control
 set num_threads=1

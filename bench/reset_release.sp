@@ -16,7 +16,7 @@ option klu
 * extracted core the looser tolerance moved the DC-step readings at ss_hot by
 * 0.5% of full scale, so dcstep and offset keep 3e-4.
 option reltol=1e-3
-save xdut.sp xdut.sn xdut.vcmi xdut.v1p xdut.v1n xdut.v2p xdut.v2n
+save xdut.sp xdut.sn vcm xdut.v1p xdut.v1n xdut.v2p xdut.v2n
 tran 50n 6u 0 0.5n
 let v1 = v(xdut.v1p) - v(xdut.v1n)
 let v2 = v(xdut.v2p) - v(xdut.v2n)
@@ -25,7 +25,7 @@ meas tran v2_end find v2 at=4.199u
 let v1_rest_mv = abs(v1_end)*1e3
 let v2_rest_mv = abs(v2_end)*1e3
 print v1_rest_mv v2_rest_mv
-let cm = abs((v(xdut.sp)+v(xdut.sn))/2 - v(xdut.vcmi))
+let cm = abs((v(xdut.sp)+v(xdut.sn))/2 - v(vcm))
 meas tran cm_peak max cm from=3.9u to=5u
 meas tran cm_peak_before max cm from=2.8u to=3.9u
 let cm_peak_mv = cm_peak*1e3
@@ -36,8 +36,8 @@ print cm_peak_mv cm_peak_before_mv
 * cycle, so the reset is judged on the settled common mode: on a 50 ns grid
 * the samples fall on the rising and falling clock edges, at the ends of ph1
 * and just before ph2 ends.
-linearize xdut.sp xdut.sn xdut.vcmi
-let settled = abs((v(xdut.sp)+v(xdut.sn))/2 - v(xdut.vcmi))
+linearize xdut.sp xdut.sn vcm
+let settled = abs((v(xdut.sp)+v(xdut.sn))/2 - v(vcm))
 meas tran cm_settled max settled from=3.9u to=5u
 meas tran cm_settled_before max settled from=2.8u to=3.9u
 let cm_shift_mv = cm_settled*1e3

@@ -21,16 +21,12 @@ xlb1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlb2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 evb vcmib 0 vcmi 0 1
 
-* Switched load of ph1: the top plates of stage 1 (C_s1, C_fbp and one of
-* C_fbe or C_fbo, 6.6 pF a side) and of stage 2 (3.7 pF a side) through
+* Switched load of ph1: the top plates of stage 2 (3.7 pF a side) through
 * their reset switches, bottom plates on the signals (AC ground here).
+* Stage 1 resets its top plates to vcm, so it is no load here.
 * vsel closes the switches in the second run.
 vsel sel 0 0
 bph1 ph1 0 v = v(vdd)*v(sel)
-xs1p vcmi ph1 t1p 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xs1n vcmi ph1 t1n 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xc1p t1p vcm sky130_fd_pr__cap_mim_m3_1 w=57.4 l=57.4
-xc1n t1n vcm sky130_fd_pr__cap_mim_m3_1 w=57.4 l=57.4
 xs2p vcmi ph1 t2p 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xs2n vcmi ph1 t2n 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xc2p t2p vcm sky130_fd_pr__cap_mim_m3_1 w=43 l=43

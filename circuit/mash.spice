@@ -12,7 +12,7 @@ xota2 vdd vss s2p s2n v2p v2n iota2 vcm ph1 ph2 ota2
 xcaps s1p_t s1p_b s1n_t s1n_b fbpp_t fbpp_b fbpn_t fbpn_b fbep_t fbep_b fben_t fben_b fbop_t fbop_b fbon_t fbon_b sn v1p sp v1n
 + x2p_t x2p_b x2n_t x2n_b cvp_t cvp_b cvn_t cvn_b dap_t dap_b dan_t dan_b dbp_t dbp_b dbn_t dbn_b hp_t hp_b hn_t hn_b s2n v2p s2p v2n vss caparray
 
-xstage1 vdd vss inp inn vcm vcmi vrefp vrefn sp sn v1p v1n v2p v2n
+xstage1 vdd vss inp inn vcm vrefp vrefn sp sn v1p v1n v2p v2n
 + s1p_t s1p_b s1n_t s1n_b fbpp_t fbpp_b fbpn_t fbpn_b fbep_t fbep_b fben_t fben_b fbop_t fbop_b fbon_t fbon_b
 + ph1 ph1d ph1db ph2 ph2b ph1e ph1de ph1o ph1do ph2e ph2o d1p d1pb d1n d1nb d1z rst
 + q1lp q1ln q1hp q1hn fb1 fb1e fb1o stage1

@@ -3,33 +3,31 @@
 # device sizes: total W (um), L (um), fingers
 set size(xmref)   {20 4 8}
 set size(xmbp)    {2.5 4 1}
-set size(xmbpd)   {6 3 1}
+set size(xmbpd)   {4.5 2 1}
 set size(xmbpc)   {1.75 1 1}
-set size(xmbt)    {2.5 4 1}
-set size(xmbtd)   {5 3 1}
-set size(xmrt)    {9.5 3 1}
-set size(xmrb)    {11.4 3 1}
-set size(xmrc)    {2.75 1 1}
-set size(xmrn)    {1.12 1 1}
-set size(xmrs)    {5.5 4 1}
-set size(xmrd)    {4.15 8 1}
-set size(xmbn)    {6 3 1}
+set size(xmrb)    {23.4 2 1}
+set size(xmrt)    {4.9 4 1}
+set size(xmrc)    {5.4 1 1}
+set size(xmrn)    {1.45 1 1}
+set size(xmrs)    {2.54 4 1}
+set size(xmrd)    {4.5 8 1}
+set size(xmbn)    {5.5 2 1}
 set size(xmbnd)   {0.5 8 1}
 set size(xmbc)    {2.5 4 1}
 set size(xmbcd)   {1 4 1}
-set size(xmtail)  {988 3 13}
-set size(xmin1)   {1000 1.2 10}
-set size(xmin2)   {1000 1.2 10}
-set size(xmsink1) {286 4 8}
-set size(xmsink2) {286 4 8}
-set size(xmcm1)   {54 2 2}
-set size(xmcm2)   {54 2 2}
+set size(xmtail)  {390 4 13}
+set size(xmin1)   {360 0.8 12}
+set size(xmin2)   {360 0.8 12}
+set size(xmtop1)  {936 2 12}
+set size(xmtop2)  {936 2 12}
+set size(xmcp1)   {216 1 12}
+set size(xmcp2)   {216 1 12}
 set size(xmcn1)   {58 1 2}
 set size(xmcn2)   {58 1 2}
-set size(xmcp1)   {144 1 4}
-set size(xmcp2)   {144 1 4}
-set size(xmtop1)  {592 3 8}
-set size(xmtop2)  {592 3 8}
+set size(xmsink1) {87 4 4}
+set size(xmsink2) {87 4 4}
+set size(xmcm1)   {44 2 2}
+set size(xmcm2)   {44 2 2}
 set size(xms1a)   {1 0.5 1}
 set size(xms2a)   {1 0.5 1}
 set size(xmr1a)   {1 0.5 1}
@@ -48,11 +46,11 @@ set size(xcs1)  {6.92 6.92}
 set size(xcs2)  {6.92 6.92}
 
 # common-centroid units per side, and rows of each matched array (1 or 2)
-set unitcount(in)   10
+set unitcount(in)   12
 set rows(in)    1
-set unitcount(sink) 8
+set unitcount(sink) 4
 set rows(sink)  2
-set unitcount(top)  8
+set unitcount(top)  6
 set rows(top)   1
 
 # connections: model, drain, gate, source, bulk
@@ -60,31 +58,29 @@ set conn(xmref)   {nfet_01v8 iref iref vss vss}
 set conn(xmbp)    {nfet_01v8 vbp iref vss vss}
 set conn(xmbpd)   {pfet_01v8 xbp vbp vdd vdd}
 set conn(xmbpc)   {pfet_01v8_lvt vbp vcp xbp vdd}
-set conn(xmbt)    {nfet_01v8 vbt iref vss vss}
-set conn(xmbtd)   {pfet_01v8 vbt vbt vdd vdd}
-set conn(xmrt)    {pfet_01v8 rfold vbt vdd vdd}
-set conn(xmrb)    {pfet_01v8 rtop vbp vdd vdd}
-set conn(xmrc)    {pfet_01v8_lvt vbr vcp rtop vdd}
-set conn(xmrn)    {nfet_01v8 vbr vcn rfold vss}
-set conn(xmrs)    {nfet_01v8 rfold iref vss vss}
-set conn(xmrd)    {nfet_01v8 rfold vbr vss vss}
+set conn(xmrb)    {pfet_01v8 rfold vbp vdd vdd}
+set conn(xmrt)    {nfet_01v8 rfold iref vss vss}
+set conn(xmrc)    {pfet_01v8_lvt vbr vcp rfold vdd}
+set conn(xmrn)    {nfet_01v8 vbr vcn rbot vss}
+set conn(xmrs)    {nfet_01v8 rbot iref vss vss}
+set conn(xmrd)    {nfet_01v8 rbot vbr vss vss}
 set conn(xmbn)    {pfet_01v8 vcn vbp vdd vdd}
 set conn(xmbnd)   {nfet_01v8 vcn vcn vss vss}
 set conn(xmbc)    {nfet_01v8 vcp iref vss vss}
 set conn(xmbcd)   {pfet_01v8_lvt vcp vcp vdd vdd}
-set conn(xmtail)  {pfet_01v8 tail vbt vdd vdd}
-set conn(xmin1)   {pfet_01v8_lvt foldn inp tail tail}
-set conn(xmin2)   {pfet_01v8_lvt foldp inn tail tail}
-set conn(xmsink1) {nfet_01v8 foldn iref vss vss}
-set conn(xmsink2) {nfet_01v8 foldp iref vss vss}
-set conn(xmcm1)   {nfet_01v8 foldn cmfb vss vss}
-set conn(xmcm2)   {nfet_01v8 foldp cmfb vss vss}
-set conn(xmcn1)   {nfet_01v8 outn vcn foldn vss}
-set conn(xmcn2)   {nfet_01v8 outp vcn foldp vss}
-set conn(xmcp1)   {pfet_01v8_lvt outn vcp topn vdd}
-set conn(xmcp2)   {pfet_01v8_lvt outp vcp topp vdd}
-set conn(xmtop1)  {pfet_01v8 topn vbp vdd vdd}
-set conn(xmtop2)  {pfet_01v8 topp vbp vdd vdd}
+set conn(xmtail)  {nfet_01v8 tail iref vss vss}
+set conn(xmin1)   {nfet_01v8_lvt foldn inp tail vss}
+set conn(xmin2)   {nfet_01v8_lvt foldp inn tail vss}
+set conn(xmtop1)  {pfet_01v8 foldn vbp vdd vdd}
+set conn(xmtop2)  {pfet_01v8 foldp vbp vdd vdd}
+set conn(xmcp1)   {pfet_01v8_lvt outn vcp foldn vdd}
+set conn(xmcp2)   {pfet_01v8_lvt outp vcp foldp vdd}
+set conn(xmcn1)   {nfet_01v8 outn vcn botn vss}
+set conn(xmcn2)   {nfet_01v8 outp vcn botp vss}
+set conn(xmsink1) {nfet_01v8 botn iref vss vss}
+set conn(xmsink2) {nfet_01v8 botp iref vss vss}
+set conn(xmcm1)   {nfet_01v8 botn cmfb vss vss}
+set conn(xmcm2)   {nfet_01v8 botp cmfb vss vss}
 set conn(xms1a)   {nfet_03v3_nvt outp ph1 sa1 vss}
 set conn(xms2a)   {nfet_03v3_nvt outn ph1 sa2 vss}
 set conn(xmr1a)   {nfet_03v3_nvt vcm ph2 sa1 vss}
@@ -353,12 +349,12 @@ if {[tcl::mathop::+ {*}$tailsplit] != [lindex $size(xmtail) 2]} {
     error "xmtail: the units do not add up to [lindex $size(xmtail) 2] fingers"
 }
 set tail [lmap nf $tailsplit {unitspec xmtail $nf}]
-set cascodes [plain {xmcp1 xmcp2 xmbpc xmrc xmbcd xmbpd xmbtd xmrt xmrb xmbn}]
+set cascodes [plain {xmcp1 xmcp2 xmbpc xmrc xmbcd xmbpd xmrb xmbn}]
 set allrows [list \
-    [concat $tail [lindex $tops 0]] \
-    [concat [lindex $in 0] $cascodes] \
+    [concat [lindex $tops 0] $cascodes] \
+    [concat [lindex $in 0] $tail] \
     [concat [lindex $sink 0] [plain {xmcn1 xmcn2 xmcm1 xmcm2 xmrs xmrd xmrn xmbnd xms1b xms2b xmr1b xmr2b xmdum}]] \
-    [concat [lindex $sink 1] [plain {xmref xmbp xmbt xmbc xms1a xms2a xmr1a xmr2a}]]]
+    [concat [lindex $sink 1] [plain {xmref xmbp xmbc xmrt xms1a xms2a xmr1a xmr2a}]]]
 
 # the top row's drain buses sit at y = 0 and rows go downwards
 set ytop 0.0
@@ -371,14 +367,17 @@ foreach units $allrows {
     set ytop [expr {$yrail - 1.0 - ([llength $south] - 1) * $buspitch}]
     set xright [expr {max($xright, $width)}]
 
-    # the caps go over the cascodes, in the height that the input pair leaves free
+    # the caps go over the cascodes, in the height that the top sources leave free
     if {[lindex $units end] eq [lindex $cascodes end]} {
         set height 0.0
         foreach u $cascodes {
             lassign $u model wf l nf
             set height [expr {max($height, 2 * [lindex [unitgeom $model $wf $l $nf] 2])}]
         }
-        set capzone [list [lindex $segments end 0] [expr {$yrail + $height + 2.0}] [expr {$yrail + $top}]]
+        set lead [expr {[llength $units] - [llength $cascodes]}]
+        lassign [lindex $units $lead] model wf l nf
+        set xfirst [expr {[lindex $centers $lead] - [lindex [unitgeom $model $wf $l $nf] 1]}]
+        set capzone [list $xfirst [expr {$yrail + $height + 2.0}] [expr {$yrail + $top}]]
     }
 }
 
