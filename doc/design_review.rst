@@ -234,9 +234,12 @@ its sign-off run and a 0.9 FS whole-circuit run at ss_cold.
        the schematic and 50.4 and 51.3 ns with the extracted core; still
        open. The plan is wrong here: with the LVT PMOS pair that its offset
        budget asks for (3.3 pF) and the wait for DAC 1, 45 ns at the slow
-       corners does not fit the 4 mW. An NMOS input pair, which moves vcmi
-       and every top-plate switch, is the next attempt.
-     - ``ota1_settling`` (pending, with its attempts).
+       corners does not fit the 4 mW. The third attempt, an LVT NMOS
+       input pair at vcm with the stage-1 top plates at vcm, settles in
+       36.4 ns at worst (ss_hot) with the extracted core at the same
+       current.
+     - ``ota1_settling`` at every corner, ``ota1_gain`` on the extracted
+       OTA.
    * - C4
      - OTA1 gain 62.5 dB at ff_hot in economy mode.
      - medium

@@ -218,7 +218,7 @@ Gain error of -0.54% from the DAC switches
    0.3 ns (ff_hot) to 1.6 ns (ss_hot) after ph2 and at least 0.97 ns before
    ph1d; the same run gives -0.008%.
 
-OTA1 settling of 50.5 ns at the slow corners (open)
+OTA1 settling of 50.5 ns at the slow corners
    In the whole circuit the largest v1 step settles to 0.1% in 50.5 ns at
    ss_cold and 49.0 ns at ss_hot, against 45 ns (37.4 ns at tt). The scratch
    fixture of the OTA had given 42.9 ns, because it started at the step; in
@@ -239,6 +239,29 @@ OTA1 settling of 50.5 ns at the slow corners (open)
    The row stays in ``signoff/pending``; the third attempt is an NMOS input
    pair, whose offset needs about a tenth of the area and so a third of the
    input capacitance.
+
+   Third attempt. On the schematic at ss_hot the largest step spent 4 ns
+   waiting for DAC 1, 8 ns kicked and slewing, and 33 ns in a linear tail of
+   5.1 ns (``run_ota1c/base_sch_ss_hot``, 45.6 ns in all), and the LVT PMOS
+   pair's 3.3 pF held beta at 0.48. OTA1 now has an LVT NMOS pair of
+   360/0.8 um whose inputs sit at vcm, so the stage-1 top plates and their
+   switches (natives now) moved from vcmi to vcm and the bias block stays
+   as it is. We kept vcm rather than a new 1.05 V reference, because the
+   LVT pair still leaves the NMOS tail 0.29 V at ss_cold. At the same
+   fast-mode current the tail constant is 3.1 ns. The largest step settles
+   in 31.0 ns at ss_hot and 21.2 ns at ss_cold on the schematic
+   (``run_ota1c/n8_sch_*``), and in 36.4, 26.7, 25.9 and 23.6 ns at ss_hot,
+   ss_cold, tt and ff_hot with the extracted core (``run_ota1c/n8_ext_*``),
+   so the row is closed.
+
+   The PMOS folding side first left 58.6 dB of gain at ss_hot. Wider top
+   sources and PMOS cascodes, a CMFB device out of triode and a pair of
+   L = 0.8 rather than 0.5 bring it to 62.0 dB on the extracted OTA
+   (``run_ota1c/ota1_signoff2``). The extracted OTA found no operating
+   point in ``ota1_ac`` at ff_hot in economy mode until the bench started
+   its outputs near vcm with a nodeset. OFFSET_SENTENCE The phase-1 residual
+   of OTA2 rose at ff_hot (0.36 to 0.70%) and fell at ss_cold (0.32 to
+   0.080%) in the same runs, and that row stays open.
 
 Gain boosting OTA1 slowed its settling
    Native boosters on OTA1's NMOS cascodes, as in OTA2, gave 73.8 to 85 dB

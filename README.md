@@ -36,7 +36,7 @@ review of the plan: `doc/design_review.rst`. Failures met on the way:
 
 | drawn cell | size | devices | picture |
 |---|---|---|---|
-| `ota1` | 172.9 x 321.1 um | 121 MOSFETs (8 dummies), 5 MiM | `doc/ota1_layout.png` |
+| `ota1` | 188.0 x 229.2 um | 139 MOSFETs (8 dummies), 5 MiM | `doc/ota1_layout.png` |
 | `caparray` | 435.1 x 292.4 um | 1194 MiM units and 340 dummies | `doc/caparray_layout.png` |
 
 ## Ports of `mash`
@@ -125,6 +125,30 @@ The project's own rows:
 The drawn cells pass their own configurations: `ota1` (DRC, LVS,
 extraction, `ota1_gain` on the extracted OTA alone) and `caparray` (DRC,
 LVS, extraction, `cap_ratio`, and the planted layout fault caught by LVS).
+
+### First OTA after that run
+
+OTA1 was changed after the run above to an LVT NMOS input pair at vcm (see
+`doc/design.md`), so the rows it touches were rerun on their own with the
+extracted core. The runs are folders of `run_ota1c/` on branch ota1c.
+
+| row | figure | limit | where | status | run |
+|---|---|---|---|---|---|
+| ota1_settling | 36.4 ns (23.6 to 36.4) | <= 45 ns | ss_hot | met | `n8_ext_CORNER` |
+| ota1_gain | 62.0 dB (62.0 to 72.4, both modes) | >= 60 dB | ss_hot, fast | met | `ota1_signoff2` |
+| ota1_stability | 71.3 deg | >= 60 deg | ss_cold, economy | met | `ota1_signoff2` |
+| ota1_cm_stability | 97.2 deg | >= 45 deg | ss_hot, economy | met | `ota1_signoff2` |
+| vcmi_stability | 58.2 deg | >= 45 deg | ss_cold | met | `vcmi_ac_CORNER` |
+| ota2_ph1_settling | 0.70% (0.080 to 0.70) | <= 0.1% | ff_hot | missed, pending | `n8_ext_CORNER` |
+| ota2_ph2_settling | 0.052% | <= 0.1% | ss_hot | met | `n8_ext_CORNER` |
+| v2_swing_high, v2_swing_low | 1.212 V, 0.566 V | <= 1.30 V, >= 0.45 V | ff_hot, ss_cold | met | `n8_ext_CORNER` |
+| v2_common_mode | 27.2 mV (-18.6 to 27.2) | +-40 mV | ff_hot | met | `n8_ext_CORNER` |
+| reset_common_mode | 17.4 mV | <= 50 mV | ss_cold | met | `n8_ext_reset_ss_cold` |
+| reset_empties_v1, _v2 | 1.34 mV, 0.27 mV | <= 5 mV | ss_cold | met | `n8_ext_reset_ss_cold` |
+
+Not rerun with the new OTA1: sine, dcstep, power (the cell's fast-mode
+current in its operating point is unchanged at 818 uA at tt), offset,
+economy conversion and the crossed corners.
 
 ### Cost
 

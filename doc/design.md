@@ -60,7 +60,7 @@ The clock generator derives every phase from `clk` through a delay line.
 
 | after `clk` rises (fast mode, tt) | event |
 |---|---|
-| about 10 ns | ph1 starts: top plates at vcmi, bottom plates on the signals |
+| about 10 ns | ph1 starts: top plates at vcm (stage 1) or vcmi (stage 2), bottom plates on the signals |
 | 50 ns (`clk` falls) | ph1 top plates open |
 | about 51 ns | ph1d bottom plates open |
 | about 53 ns | ph2 and ph2w start: top plates of stage 1, C_x2 and C_dac2 join the summing nodes, threshold plates step |
@@ -92,9 +92,11 @@ Second OTA for the common mode).
 
 Every switch that sees 0.5 to 1.3 V is a native `nfet_03v3_nvt` with its gate
 at vdd, which conducts over the whole range at ss_cold and 1.62 V (240 ohm
-at most for W = 20, L = 0.5, from `switch_ron`). Top-plate switches sit near
-vcmi (about 0.5 V) and are plain `nfet_01v8`. DAC switches to vrefp are PMOS
-and those to vrefn NMOS.
+at most for W = 20, L = 0.5, from `switch_ron`). The stage-1 top plates rest
+at vcm, because OTA1 has an NMOS input pair, so their switches are natives
+of the same size. The stage-2 top plates sit near vcmi (about 0.5 V) and
+their switches are plain `nfet_01v8`. DAC switches to vrefp are PMOS and
+those to vrefn NMOS.
 
 The DAC decoder (`dacdrv`) turns a thermometer pair into three exclusive
 selections, each switched only by its window, so the codes settle before any
@@ -104,7 +106,8 @@ DAC switch moves. DAC 2 is two such three-level halves, (y2_1, y2_2) and
 ## Reset and power-up
 
 `rst` shorts the two summing nodes of each integrator together and the two
-outputs together, so each integrating capacitor keeps its vcm - vcmi. The
+outputs together, so each integrating capacitor keeps its common-mode
+charge (none for C_I1, vcm - vcmi for C_I2). The
 switched-capacitor CMFB of the OTAs has no DC path, so ngspice's operating
 point leaves the control nodes floating and the outputs near a rail; from
 there the common modes took 15 to 20 cycles. The benches start the
@@ -148,37 +151,54 @@ transient deck uses KLU as its linear solver.
 
 ## First OTA
 
-OTA1 is a folded cascode with an LVT PMOS input pair, because the pair
-must sit at vcmi (0.45 to 0.57 V) with its tail saturated at ss_cold and
-1.62 V. LVT mismatch (10.9 mV um) makes the pair 1000/1.2 um a side for an
-offset sigma near 0.45 mV, and its 3.3 pF of input capacitance takes the
-feedback factor of the integrating phase from 0.6 to 0.48.
+OTA1 is a folded cascode with an NMOS input pair (`nfet_01v8_lvt`,
+360/0.8 um a side) whose inputs sit at vcm. The tail is an NMOS copy of the
+reference diode (about 400 uA at tt), the PMOS top sources at the folding
+nodes carry half the tail plus one output branch (about 390 uA each), and
+the output branches go through LVT PMOS and NMOS cascodes to NMOS sinks, of
+which a fixed part (87/4 um) copies the reference and the rest (44/2 um) is
+the CMFB control device. The CMFB reference is a 1/40 copy of one output
+branch, and the switched-capacitor CMFB around it is unchanged. The cell
+draws the same fast-mode current as the PMOS-input cut (818 uA at tt in an
+operating point of the cell alone).
 
-The settling row decides its current. The largest step is about 0.45 V
-differential. At the slow corners it settles in three parts: the DAC-1
-window opens 4 to 5 ns into ph2, the output first kicks the wrong way by
-about 0.2 V through C_I1 and then slews for 8 to 10 ns, and the rest is a
-linear tail with a time constant of 5 ns. We took three steps against it:
-every charge of stage 1 now arrives in the DAC-1 window (the feedback
-capacitors' bottom plates move with dac1), so the OTA makes one step per
-cycle, DAC 1 opens 1 ns earlier, and the tail, folding and top currents
-rose by 30% (a 390 uA tail at tt), which brings the fast-mode power to
-3.74 mW of the 4 mW allowed. The bias reference now uses an n+ diffusion
-resistor, whose resistance falls at cold and offsets the mobility, so
-iota1 at ss_cold is 16.1 uA instead of 13.5 uA (20 uA at tt). The slow
-corners still settle in 45 to 47 ns on the schematic, and in 50 to 52 ns
-with the extracted core, whose array adds about 1 pF to each summing node
-and to each output. What is left is a
-lower gm at high temperature and the high-resistance corner, and the
-input capacitance of the LVT pair; an NMOS input pair, which needs about a
-tenth of the area for the same offset, is the next step, and it moves vcmi
-and every top-plate switch with it.
+The settling row decides the pair. At the slow corners the largest step
+settles in three parts: the DAC-1 window opens 4 to 5 ns into ph2, the
+summing nodes kick by about 0.3 V and the pair slews, and the rest is a
+linear tail with the time constant C_L/(beta gm). The first cut had an LVT
+PMOS pair, because its inputs had to sit at vcmi (0.45 to 0.57 V), and its
+offset needed 1000/1.2 um a side (13.9 mV um for the threshold, against
+5.5 mV um for the LVT NMOS). Its 3.3 pF took beta from 0.6 to 0.48, and the
+tail constant was 5.1 ns at ss_hot. The NMOS pair has a quarter of the
+gate area and less threshold mismatch (0.32 against 0.40 mV a device), it
+runs near weak inversion (gm/Id of 17 at ss_hot and 24 at ss_cold), and
+the tail constant is 3.1 ns. The stage-1 top plates moved from vcmi to
+vcm with it, so no new reference was needed, and the tail still has 0.29 V
+at ss_cold.
 
-Gain boosting of the NMOS cascodes was tried, as in OTA2. It gave 74 to
-85 dB but slowed the largest step by 1.5 ns, because the booster recovered
-slowly after the pair slewed, so it is not used. The CMFB control device
-was widened instead (54/2 um), which keeps it out of triode in economy
-mode, and the gain is 65 to 72 dB over the corners.
+| corner | schematic core | extracted core |
+|---|---|---|
+| ss_hot | 31.0 ns | 36.4 ns |
+| ss_cold | 21.2 ns | 26.7 ns |
+| tt | | 25.9 ns |
+| ff_hot | | 23.6 ns |
+
+The table gives the largest step's settling to 0.1% (runs
+`run_ota1c/n8_sch_CORNER` and `run_ota1c/n8_ext_CORNER` of branch ota1c).
+The PMOS-input cut took 45.6 and 40.6 ns at ss_hot and ss_cold on the
+schematic core in the same bench (`run_ota1c/base_sch_CORNER`).
+
+Because the folding nodes are now PMOS, the upper half of each output
+branch sets the gain. At ss_hot and 1.62 V the top sources and the PMOS
+cascodes have only 0.15 V above their saturation voltage, so both were
+widened (936/2 and 216/1 um), the CMFB device runs at about the density of
+the fixed sink instead of near triode, and the pair is 0.8 um long, which
+brings the gain at ss_hot in fast mode from 58.6 dB to 62.0 dB on the
+extracted OTA (`run_ota1c/ota1_signoff2`).
+
+Gain boosting of the NMOS cascodes was tried on the PMOS-input cut, as in OTA2.
+It gave 74 to 85 dB but slowed the largest step by 1.5 ns, because the
+booster recovered slowly after the pair slewed, so it is not used.
 
 ## Second OTA
 
