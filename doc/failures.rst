@@ -257,11 +257,13 @@ OTA1 settling of 50.5 ns at the slow corners
    The PMOS folding side first left 58.6 dB of gain at ss_hot. Wider top
    sources and PMOS cascodes, a CMFB device out of triode and a pair of
    L = 0.8 rather than 0.5 bring it to 62.0 dB on the extracted OTA
-   (``run_ota1c/ota1_signoff2``). The extracted OTA found no operating
-   point in ``ota1_ac`` at ff_hot in economy mode until the bench started
-   its outputs near vcm with a nodeset. OFFSET_SENTENCE The phase-1 residual
-   of OTA2 rose at ff_hot (0.36 to 0.70%) and fell at ss_cold (0.32 to
-   0.080%) in the same runs, and that row stays open.
+   (``run_ota1c/ota1_signoff2``). The extracted OTA found no operating point
+   in ``ota1_ac`` at ff_hot in economy mode until the bench started its
+   outputs near vcm with a nodeset. The whole-circuit offset reads 4.03 mV
+   at worst of six samples (-1.81 to 4.03, ``run_ota1c/n8_ext_offset``)
+   against 3.64 mV before. The phase-1 residual of OTA2 rose at ff_hot (0.36
+   to 0.70%) and fell at ss_cold (0.32 to 0.080%) in the same runs, and that
+   row stays open.
 
 Gain boosting OTA1 slowed its settling
    Native boosters on OTA1's NMOS cascodes, as in OTA2, gave 73.8 to 85 dB

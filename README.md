@@ -135,6 +135,7 @@ extracted core. The runs are folders of `run_ota1c/` on branch ota1c.
 | row | figure | limit | where | status | run |
 |---|---|---|---|---|---|
 | ota1_settling | 36.4 ns (23.6 to 36.4) | <= 45 ns | ss_hot | met | `n8_ext_CORNER` |
+| offset | 4.03 mV (6 mismatch samples, -1.81 to 4.03) | +-6 mV | tt | met | `n8_ext_offset` |
 | ota1_gain | 62.0 dB (62.0 to 72.4, both modes) | >= 60 dB | ss_hot, fast | met | `ota1_signoff2` |
 | ota1_stability | 71.3 deg | >= 60 deg | ss_cold, economy | met | `ota1_signoff2` |
 | ota1_cm_stability | 97.2 deg | >= 45 deg | ss_hot, economy | met | `ota1_signoff2` |
@@ -147,8 +148,8 @@ extracted core. The runs are folders of `run_ota1c/` on branch ota1c.
 | reset_empties_v1, _v2 | 1.34 mV, 0.27 mV | <= 5 mV | ss_cold | met | `n8_ext_reset_ss_cold` |
 
 Not rerun with the new OTA1: sine, dcstep, power (the cell's fast-mode
-current in its operating point is unchanged at 818 uA at tt), offset,
-economy conversion and the crossed corners.
+current in its operating point is unchanged at 818 uA at tt), economy
+conversion and the crossed corners.
 
 ### Cost
 
