@@ -43,6 +43,7 @@ echo "start_us = $&start_us"
 echo "ready_us = $&ready_us"
 echo "iota1_ua = $&iota1_ua"
 echo "vcmi_v = $&vcmi_v"
+rusage time
 
 * slow ramp
 alterparam tramp=1m

@@ -9,6 +9,10 @@ vinn inn_s 0 {vcm}
 
 .control
 option klu
+* Device bypass skips transistors whose terminals did not move since their
+* last evaluation. It cut the CPU by a third, and moved the DC-step levels
+* at ff_hot and ss_hot by 0.024% of full scale at most.
+option bypass=1
 * A DC reading averages the loop's own tolerance error away, so 1e-3 does here.
 option reltol=1e-3
 save y1_0 y1_1 y2_0 y2_1 y2_2 y2_3

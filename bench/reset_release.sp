@@ -11,6 +11,10 @@ vinn inn_s 0 {vcm-0.4*x}
 * its level after the operating point, so the reset comes after that.
 .control
 option klu
+* Device bypass skips transistors whose terminals did not move since their
+* last evaluation. It cut the CPU by a third, and moved the DC-step levels
+* at ff_hot and ss_hot by 0.024% of full scale at most.
+option bypass=1
 * The Newton tolerance of 1e-3 cuts the run by about 40%. Power is an
 * average, and the readings of this deck stand far from their limits. On the
 * extracted core the looser tolerance moved the DC-step readings at ss_hot by
