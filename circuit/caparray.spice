@@ -185,7 +185,8 @@ xi2n3 i2n_t i2n_b mim_u2x11
 
 
 * Dummies of the drawn array, both plates on vss: 160 U1 around and between
-* the stage-1 groups, 180 U2 around stage 2 and in its two short C_h rows
+* the stage-1 groups, 284 U2 around stage 2, above and below every pair of
+* C_I2 rows and in its two short C_h rows
 xdu1_0 vss vss mim_u1x6
 xdu1_1 vss vss mim_u1x6
 xdu1_2 vss vss mim_u1x6
@@ -232,10 +233,24 @@ xdu2_12 vss vss mim_u2x11
 xdu2_13 vss vss mim_u2x11
 xdu2_14 vss vss mim_u2x11
 xdu2_15 vss vss mim_u2x11
+xdu2_16 vss vss mim_u2x11
+xdu2_17 vss vss mim_u2x11
+xdu2_18 vss vss mim_u2x11
+xdu2_19 vss vss mim_u2x11
+xdu2_20 vss vss mim_u2x11
+xdu2_21 vss vss mim_u2x11
+xdu2_22 vss vss mim_u2x11
+xdu2_23 vss vss mim_u2x11
+xdu2_24 vss vss mim_u2x11
 xdu2u0 vss vss mim_u2
 xdu2u1 vss vss mim_u2
 xdu2u2 vss vss mim_u2
 xdu2u3 vss vss mim_u2
+xdu2u4 vss vss mim_u2
+xdu2u5 vss vss mim_u2
+xdu2u6 vss vss mim_u2
+xdu2u7 vss vss mim_u2
+xdu2u8 vss vss mim_u2
 .ends caparray
 
 * U1 = 100 fF: (6.92 + 0.15 um)^2 at 2 fF/um^2, on the 5 nm grid

@@ -74,22 +74,35 @@ proc block {kind x0 y0 rows topside tops bottoms} {
     set left [expr {$x0 + $sx1 - $px - 100}]
     set right [expr {$xlast + $sx2 + 100}]
 
-    # top buses 300 wide on a 400 pitch, bottom buses 120 wide on 200
+    # top buses 300 wide on a 400 pitch, bottom buses 120 wide on 200; vss
+    # among them is a shield line
+    set shields {}
+    set bottom_shields {}
     set i 0
     foreach net $tops {
         if {$topside eq "left"} {
-            set bus($net) [list [expr {$left - $i * 400 - 300}] [expr {$left - $i * 400}]]
+            set span [list [expr {$left - $i * 400 - 300}] [expr {$left - $i * 400}]]
         } else {
-            set bus($net) [list [expr {$right + $i * 400}] [expr {$right + $i * 400 + 300}]]
+            set span [list [expr {$right + $i * 400}] [expr {$right + $i * 400 + 300}]]
+        }
+        if {$net eq "vss"} {
+            lappend shields $span
+        } else {
+            set bus($net) $span
         }
         incr i
     }
     set i 0
     foreach net $bottoms {
         if {$topside eq "left"} {
-            set bus($net) [list [expr {$right + $i * 200}] [expr {$right + $i * 200 + 120}]]
+            set span [list [expr {$right + $i * 200}] [expr {$right + $i * 200 + 120}]]
         } else {
-            set bus($net) [list [expr {$left - $i * 200 - 120}] [expr {$left - $i * 200}]]
+            set span [list [expr {$left - $i * 200 - 120}] [expr {$left - $i * 200}]]
+        }
+        if {$net eq "vss"} {
+            lappend bottom_shields $span
+        } else {
+            set bus($net) $span
         }
         incr i
     }
@@ -180,13 +193,32 @@ proc block {kind x0 y0 rows topside tops bottoms} {
         }
     }
 
+    # shield lines, joined by m4 below the bus ends to the bottom dummy row
+    set yj [expr {$y0 - $sy2}]
+    foreach group [list $shields $bottom_shields] layer {m4 m3} {
+        if {[llength $group] == 0} {
+            continue
+        }
+        set xs [list $x0 $xlast]
+        foreach span $group {
+            lassign $span bx1 bx2
+            rect $layer $bx1 [expr {$yj - 300}] $bx2 [expr {$ytop + 200}]
+            if {$layer eq "m3"} {
+                set bx [expr {($bx1 + $bx2) / 2}]
+                rect via3 [expr {$bx - 40}] [expr {$yj - 180}] [expr {$bx + 40}] [expr {$yj - 100}]
+            }
+            lappend xs $bx1 $bx2
+        }
+        rect m4 [tcl::mathfunc::min {*}$xs] [expr {$yj - 300}] [tcl::mathfunc::max {*}$xs] [expr {$yj + 20}]
+    }
+
     # buses with their pins at the upper end
-    foreach net $tops {
+    foreach net [lsearch -all -inline -not -exact $tops vss] {
         lassign $bus($net) bx1 bx2
         rect m4 $bx1 [expr {$y0 - 200}] $bx2 [expr {$ytop + 200}]
         tag $net m4 [expr {($bx1 + $bx2) / 2}] [expr {$ytop + 100}]
     }
-    foreach net $bottoms {
+    foreach net [lsearch -all -inline -not -exact $bottoms vss] {
         lassign $bus($net) bx1 bx2
         rect m3 $bx1 [expr {$y0 - 200}] $bx2 [expr {$ytop + 200}]
         tag $net m3 [expr {($bx1 + $bx2) / 2}] [expr {$ytop + 100}]
@@ -213,9 +245,7 @@ proc plain_row {width cap side count} {
     return [list $units [list [list ${cap}${side}_t -320 half]]]
 }
 
-# A row of dummies, with optional straps. In stage 2 these carry a net of
-# the other summing node than the next row, so that the outer rows see the
-# same neighbour strap as inner rows do.
+# A row of dummies, with optional straps
 proc dummy_row {width nets} {
     return [list [lrepeat [expr {$width + 2}] dummy] $nets]
 }
@@ -259,13 +289,19 @@ lappend stage1 [dummy_row 24 {}]
 # middle. Rows alternate p and n sides, so they alternate summing nodes.
 # The row types are spread evenly down the block; C_h's odd unit count
 # leaves one row of 10 on each side.
+# The summing nodes float from the end of ph2 to the end of ph1 while the
+# other stage-2 plates step, and a neighbouring row couples about 5.5 fF top
+# to top and 0.17 fF bottom to top. Next to C_I2 the alternation puts every
+# n row by s2n and every p row by s2p, so a C_v2 neighbour added v1 to v2 in
+# ph1. Each C_I2 slot is therefore fenced by dummy rows without a strap,
+# and so are both ends of the block.
 array set rows_per_side {v2 15 da 6 db 6 i2 4 h 4 x2 3}
 set types {v2 da db i2 h x2}
 foreach type $types {
     set used($type) 0
 }
 set stage2 {}
-lappend stage2 [dummy_row 11 {{i2n_t 0}}]
+lappend stage2 [dummy_row 11 {}]
 for {set slot 0} {$slot < 38} {incr slot} {
     set best ""
     foreach type $types {
@@ -289,8 +325,12 @@ for {set slot 0} {$slot < 38} {incr slot} {
         lappend units dummy
         lappend stage2 [list $units {}]
     }
+    if {$best eq "i2"} {
+        set stage2 [linsert $stage2 [expr {[llength $stage2] - 2}] [dummy_row 11 {}]]
+        lappend stage2 [dummy_row 11 {}]
+    }
 }
-lappend stage2 [dummy_row 11 {{i2p_t 0}}]
+lappend stage2 [dummy_row 11 {}]
 
 # Stage 1 on the left with its top buses outside, stage 2 mirrored on the
 # right, so the two banks of bottom-plate buses meet in the middle.
@@ -310,8 +350,15 @@ foreach cap {x2 v2 da db h i2} {
         lappend bottoms2 ${cap}${side}_b
     }
 }
+# Shield lines on both sides of the C_I2 buses, top and bottom. Next to the
+# C_h buses, the s2n bus took 25 fF from the floating C_h top plate and the
+# v2p bus 27 fF from the C_h bottom plate, and their twins none.
+foreach list {tops2 bottoms2} {
+    set $list [linsert [set $list] end-2 vss]
+    lappend $list vss
+}
 lassign [block u1 6000 0 $stage1 left $tops1 $bottoms1] first1 last1 left1 right1
-set first2 [expr {$right1 + 10 * 200 + 400 + 12 * 200 + 100 + $geom(u2,pitchx) - [lindex $geom(u2,shieldx) 0]}]
+set first2 [expr {$right1 + [llength $bottoms1] * 200 + 400 + [llength $bottoms2] * 200 + 100 + $geom(u2,pitchx) - [lindex $geom(u2,shieldx) 0]}]
 lassign [block u2 $first2 0 $stage2 right $tops2 $bottoms2] first2 last2 left2 right2
 
 # join the two vss meshes across the bus banks, inside the bottom dummy rows
