@@ -173,6 +173,7 @@ OTA2 with the extracted array: phase-2 residual and common mode
    at ss_cold before, reads 16.7 mV with this OTA2: the first summing nodes
    had stood away from vcmi because v2's common mode reached them through
    the feedback capacitors.
+   The rest of the phase-1 residual came from the array (see Layout).
 
 Comparator and clock generator
 ------------------------------
@@ -415,3 +416,44 @@ One device per finger in the extracted OTA
    43 in the schematic, and one ``ota1_ac`` run took 82 s instead of 1.6 s.
    The schematic's finger counts went down (the input pair to ten 100 um
    fingers a side), because the model bins go by total width up to 1 mm.
+
+Stage-2 plates coupled unevenly to the floating summing nodes
+   With the extracted array v2 at the end of ph1 missed the value it held by
+   0.32% at ss_cold and 0.36% at ff_hot, against 0.034% on the schematic
+   core. Traces of the stage-2 nodes split the error in two. A kick of about
+   +1.1 mV at ff_hot and -0.85 mV at ss_cold reached v2 when ph2w fell, 1 ns
+   before the held value is read, and went back out in ph1, and the rest
+   followed v1 at 1.4 mV per volt. From the end of ph2 to the end of ph1 s2p
+   and s2n float while the other stage-2 plates step, so any coupling that
+   is not the same for both nodes ends up in v2. The extracted netlist held
+   three such couplings. The C_I2 top bus of s2n ran beside the C_h top bus
+   (27.5 fF from hn_t, none from hp_t), the C_I2 bottom bus of v2p ran beside
+   the C_h bottom bus (27 fF from hn_b, 7 fF on v2n), and the rows next to
+   C_I2 coupled their top plates by about 5.5 fF and their bottom plates by
+   0.17 to 0.27 fF to one summing node only. Because the rows alternate
+   between the nodes, a C_v2 row beside C_I2 always couples its n bottom
+   plate to s2n and its p bottom plate to s2p, so v1 reaches v2 when those
+   plates take v1 in ph1 (0.5 to 0.8 fF over 473 fF, 1.2 to 1.7 mV per
+   volt).
+
+   Shielding the top buses and placing C_v2 on both sides of every C_I2 slot
+   took ss_cold to 0.18% and ff_hot to 0.48%, and shielding the bottom buses
+   as well to 0.089% and 0.17%, where the v1 term was left. Turning the C_v2
+   slot below C_I2 so that its n row borders both C_I2 rows removed it
+   (0.048% at ff_hot), but broke the alternation, and dac2_i2_match read
+   -0.36% with 8 samples at tt. The drawing now has vss shield lines on both
+   sides of the C_I2 top and bottom buses and a dummy row without a strap
+   above and below every pair of C_I2 rows and at both ends of the block
+   (29.6 um more height). The end dummy rows carried C_I2 straps before; with
+   them, the first and last C_v2 rows coupled v1 into the summing nodes as
+   well. In ``ota1_settle`` runs of this drawing the residual reads 0.079% at
+   ss_cold, 0.078% at ss_hot, 0.034% at ff_hot and 0.039% at tt, and
+   ``capratio`` with 8 samples at tt gives dac2_i2_match -0.17% and
+   cap_ratio -0.072%. What is left at ss_cold is OTA2's own tail in ph1
+   (about 0.06% of v2 still to come) and a constant kick of 0.25 mV. The
+   phase-2 residual at ss_hot reads 0.073% (0.044% before). The shield also removed 4.3 fF between the v1n and
+   v2n bottom buses. OTA1's settle_ns at ss_hot now reads 52.3 ns instead of
+   51.3 ns because the record holds a -484 mV step where the largest was
+   -349 mV before. Steps of the same size settle as before (about 51 ns for
+   -350 to +310 mV, and 50.0 against 50.1 ns for -483 and -477 mV at
+   ss_cold).

@@ -37,7 +37,7 @@ review of the plan: `doc/design_review.rst`. Failures met on the way:
 | drawn cell | size | devices | picture |
 |---|---|---|---|
 | `ota1` | 172.9 x 321.1 um | 121 MOSFETs (8 dummies), 5 MiM | `doc/ota1_layout.png` |
-| `caparray` | 435.1 x 292.4 um | 1194 MiM units and 340 dummies | `doc/caparray_layout.png` |
+| `caparray` | 441.1 x 325.3 um | 1194 MiM units and 444 dummies | `doc/caparray_layout.png` |
 
 ## Ports of `mash`
 
@@ -86,6 +86,13 @@ power deck (the separate run above), the sine deck's 2 ns step, whose
 SNDR on this round's circuit has not been measured, the pending list and
 the documents.
 
+The second drawing of the capacitor array (commit 3b6a96e) changed the rows
+marked "separate run": `ota1_settle` was run at the four corners and
+`capratio` with 8 samples at tt, both on that drawing, and `signoff run
+signoff/caparray.toml` passed on it. The other whole-circuit benches
+(`dcstep`, `offset`, `sine`, `power`, `reset_release`) have not been run on
+it yet.
+
 | row | figure | limit | where | status |
 |---|---|---|---|---|
 | sine_typical | 65.0 dB (with the time step held to 0.5 ns) | >= 60 dB | tt | met |
@@ -94,8 +101,8 @@ the documents.
 | power_fast | 3.895 mW (separate run) | <= 4 mW | tt | met |
 | power_economy | 1.067 mW (separate run) | <= 1.3 mW | tt | met |
 | ota1_gain | 65.1 dB (65.1 to 72.4, both modes) | >= 60 dB | ss_hot, fast | met |
-| ota1_settling | 51.3 ns (41.6 to 51.3; 50.4 at ss_cold) | <= 45 ns | ss_hot | missed, pending |
-| cap_ratio | 0.037% (8 mismatch samples) | +-0.5% | tt | met |
+| ota1_settling | 52.3 ns (41.9 to 52.3; 50.4 at ss_cold; separate runs of 3b6a96e) | <= 45 ns | ss_hot | missed, pending |
+| cap_ratio | -0.072% (8 mismatch samples, separate run of 3b6a96e) | +-0.5% | tt | met |
 | ota1_stability | 78.3 deg | >= 60 deg | ff_hot, economy | met |
 | ota1_cm_stability | 94.4 deg | >= 45 deg | tt, economy | met |
 | ota2_stability | 85.5 deg | >= 60 deg | ff_hot, fast | met |
@@ -109,14 +116,14 @@ The project's own rows:
 | row | figure | limit | where | status |
 |---|---|---|---|---|
 | bias_startup_slow | 0 us on the 1 ms ramp, both modes | <= 10 us | all | met |
-| fb_trio_match | -0.041% | +-0.05% | tt, 8 samples | met |
-| fb_s1_match | 0.050% | +-0.3% | tt, 8 samples | met |
-| dac2_i2_match | 0.084% | +-0.3% | tt, 8 samples | met |
-| v2_dac2_match | -0.069% | +-0.3% | tt, 8 samples | met |
-| ota2_ph1_settling | 0.36% (0.085 to 0.36) | <= 0.1% | ff_hot | missed, pending |
-| ota2_ph2_settling | 0.054% | <= 0.1% | ss_cold | met |
-| v2_swing_high, v2_swing_low | 1.223 V, 0.589 V | <= 1.30 V, >= 0.45 V | ff_hot | met |
-| v2_common_mode | 28.6 mV (-16.1 to 28.6) | +-40 mV | ff_hot | met |
+| fb_trio_match | -0.039% (separate run of 3b6a96e) | +-0.05% | tt, 8 samples | met |
+| fb_s1_match | 0.066% (separate run of 3b6a96e) | +-0.3% | tt, 8 samples | met |
+| dac2_i2_match | -0.17% (separate run of 3b6a96e) | +-0.3% | tt, 8 samples | met |
+| v2_dac2_match | 0.068% (separate run of 3b6a96e) | +-0.3% | tt, 8 samples | met |
+| ota2_ph1_settling | 0.079% (0.034 to 0.079, separate runs of 3b6a96e) | <= 0.1% | ss_cold | met |
+| ota2_ph2_settling | 0.073% (separate runs of 3b6a96e) | <= 0.1% | ss_hot | met |
+| v2_swing_high, v2_swing_low | 1.238 V, 0.574 V (separate runs of 3b6a96e) | <= 1.30 V, >= 0.45 V | ss_hot, ss_cold | met |
+| v2_common_mode | 28.3 mV (-20.1 to 28.3, separate runs of 3b6a96e) | +-40 mV | ff_hot | met |
 | switch_ron | 238 ohm | <= 1000 ohm | ss_cold | met |
 | reset_common_mode | 16.7 mV | <= 50 mV | ss_cold | met |
 | reset_empties_v1, _v2 | 1.00 mV, 0.47 mV | <= 5 mV | ss_cold | met |

@@ -198,11 +198,16 @@ refresh capacitors never shared their charge, and v2's common mode drifted
 up with the signal to 148 mV, taking its upper side to 1.34 V. It now stays
 within 16 mV of vcm at ss_cold and 29 mV at ff_hot.
 
-What OTA2 does not meet yet is the phase-1 residual at ss_cold and ff_hot:
-OTA2 settles to 0.03% of v2, but the second summing nodes, which float once
-dac2 and ph2w fall just before ph1, take a fixed step of 1 to 2 mV, and
-the capacitors that sample v2 in ph1 see part of it. The schematic core
-shows no such step, and the most likely path, not shown yet, is the array's
-uneven coupling from those nodes to the floating top plates of C_h, C_v2
-and C_dac2 (27.5 against 13.3 fF to C_h).
-
+In ph1 OTA2 holds v2 while the C_h bottom plates and the adders load its
+outputs, and v2 must return to the value it held. The second summing nodes
+float from the end of ph2 to the end of ph1, while the other stage-2 plates
+step around them: the floating top plates of C_h and C_v2 move when ph2w
+falls and go to vcmi in ph1, and the bottom plates take v1 and v2. Any
+coupling from those plates that is not the same for s2p and s2n stays in v2
+as an error. The first drawing of the array had three (27.5 fF from
+the C_h top bus to s2n alone, 27 fF from the C_h bottom bus to v2p alone,
+and C_v2 rows beside C_I2 whose bottom plates coupled v1 to one node each),
+and they left 0.32 to 0.36% of v2 at ss_cold and ff_hot. The array now
+shields the C_I2 buses and fences the C_I2 rows with dummy rows, and the
+residual is at most 0.079% (ss_cold). The rest is OTA2's own tail at the end
+of ph1.
