@@ -251,20 +251,20 @@ OTA1 settling of 50.5 ns at the slow corners
    LVT pair still leaves the NMOS tail 0.29 V at ss_cold. At the same
    fast-mode current the tail constant is 3.1 ns. The largest step settles
    in 31.0 ns at ss_hot and 21.2 ns at ss_cold on the schematic
-   (``run_ota1c/n8_sch_*``), and in 36.4, 26.7, 25.9 and 23.6 ns at ss_hot,
-   ss_cold, tt and ff_hot with the extracted core (``run_ota1c/n8_ext_*``),
-   so the row is closed.
+   (``run_ota1c/n8_sch_*``), and with the extracted core and the second
+   drawing of the array in 36.4, 25.8, 25.7 and 24.2 ns at ss_hot,
+   ss_cold, tt and ff_hot (``run_ota1c/m_ext_*``), so the row is closed.
 
    The PMOS folding side first left 58.6 dB of gain at ss_hot. Wider top
    sources and PMOS cascodes, a CMFB device out of triode and a pair of
    L = 0.8 rather than 0.5 bring it to 62.0 dB on the extracted OTA
    (``run_ota1c/ota1_signoff2``). The extracted OTA found no operating point
    in ``ota1_ac`` at ff_hot in economy mode until the bench started its
-   outputs near vcm with a nodeset. The whole-circuit offset reads 4.03 mV
-   at worst of six samples (-1.81 to 4.03, ``run_ota1c/n8_ext_offset``)
-   against 3.64 mV before. The phase-1 residual of OTA2 rose at ff_hot (0.36
-   to 0.70%) and fell at ss_cold (0.32 to 0.080%) in the same runs, and that
-   row stays open.
+   outputs near vcm with a nodeset. With the first drawing of the array the
+   whole-circuit offset reads 4.03 mV at worst of six samples (-1.81 to
+   4.03, ``run_ota1c/n8_ext_offset``) against 3.64 mV before, and OTA2's
+   phase-1 residual rose to 0.70% at ff_hot. With the second drawing that
+   residual is 0.071% at worst (ss_cold).
 
 Gain boosting OTA1 slowed its settling
    Native boosters on OTA1's NMOS cascodes, as in OTA2, gave 73.8 to 85 dB

@@ -135,22 +135,24 @@ LVS, extraction, `cap_ratio`, and the planted layout fault caught by LVS).
 
 ### First OTA after that run
 
-OTA1 was changed after the run above to an LVT NMOS input pair at vcm (see
+OTA1 was changed after the runs above to an LVT NMOS input pair at vcm (see
 `doc/design.md`), so the rows it touches were rerun on their own with the
-extracted core. The runs are folders of `run_ota1c/` on branch ota1c.
+extracted core. The settling runs (`m_ext_CORNER`) use the second drawing
+of the array; the offset and reset runs (`n8_ext_*`) still used the first.
+The runs are folders of `run_ota1c/` on branch ota1c.
 
 | row | figure | limit | where | status | run |
 |---|---|---|---|---|---|
-| ota1_settling | 36.4 ns (23.6 to 36.4) | <= 45 ns | ss_hot | met | `n8_ext_CORNER` |
+| ota1_settling | 36.4 ns (24.2 to 36.4) | <= 45 ns | ss_hot | met | `m_ext_CORNER` |
 | offset | 4.03 mV (6 mismatch samples, -1.81 to 4.03) | +-6 mV | tt | met | `n8_ext_offset` |
 | ota1_gain | 62.0 dB (62.0 to 72.4, both modes) | >= 60 dB | ss_hot, fast | met | `ota1_signoff2` |
 | ota1_stability | 71.3 deg | >= 60 deg | ss_cold, economy | met | `ota1_signoff2` |
 | ota1_cm_stability | 97.2 deg | >= 45 deg | ss_hot, economy | met | `ota1_signoff2` |
 | vcmi_stability | 58.2 deg | >= 45 deg | ss_cold | met | `vcmi_ac_CORNER` |
-| ota2_ph1_settling | 0.70% (0.080 to 0.70) | <= 0.1% | ff_hot | missed, pending | `n8_ext_CORNER` |
-| ota2_ph2_settling | 0.052% | <= 0.1% | ss_hot | met | `n8_ext_CORNER` |
-| v2_swing_high, v2_swing_low | 1.212 V, 0.566 V | <= 1.30 V, >= 0.45 V | ff_hot, ss_cold | met | `n8_ext_CORNER` |
-| v2_common_mode | 27.2 mV (-18.6 to 27.2) | +-40 mV | ff_hot | met | `n8_ext_CORNER` |
+| ota2_ph1_settling | 0.071% (0.040 to 0.071) | <= 0.1% | ss_cold | met | `m_ext_CORNER` |
+| ota2_ph2_settling | 0.058% | <= 0.1% | ss_hot | met | `m_ext_CORNER` |
+| v2_swing_high, v2_swing_low | 1.227 V, 0.586 V | <= 1.30 V, >= 0.45 V | ff_hot | met | `m_ext_CORNER` |
+| v2_common_mode | 27.0 mV (-20.2 to 27.0) | +-40 mV | ff_hot | met | `m_ext_CORNER` |
 | reset_common_mode | 17.4 mV | <= 50 mV | ss_cold | met | `n8_ext_reset_ss_cold` |
 | reset_empties_v1, _v2 | 1.34 mV, 0.27 mV | <= 5 mV | ss_cold | met | `n8_ext_reset_ss_cold` |
 
