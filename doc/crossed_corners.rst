@@ -234,3 +234,80 @@ mended or noted:
 
 The bias current of OTA1 spans 14.7 uA (sf_cold) to 24.0 uA
 (ss_hot_high_supply_rc_low) over these corners, against 20 uA at tt.
+
+NMOS-input OTA1 and the second array drawing
+--------------------------------------------
+
+After OTA1 got its LVT NMOS input pair, the benches it touches were run
+again at the seven crossings on commit b457324 (``make crossed`` for
+``ota1_ac``, ``vcmi_ac``, ``switch_ron``, ``bias_start`` and
+``ota1_settle``, schematic netlists, no mismatch). The bias, the mid-rail
+switches and the ``vcmi`` buffer still meet their rows (``vcmi_stability``
+58.8 deg at sf_cold, ``switch_ron`` 281 ohm at fs_hot, ``bias_startup``
+0 us everywhere). OTA1's margins hold (70.7 deg differential at
+ss_cold_rc_low in economy mode, 89.5 deg common mode), but its gain in fast
+mode is under 60 dB at three crossings: 58.9 dB at fs_hot and 59.9 dB at
+ff_hot_low_supply and ff_hot_low_supply_rc_high (62.0 dB at worst at the
+locked corners, extracted). This is listed as ``crossed_ota1_gain``.
+
+The settling run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - OTA1 settling
+     - OTA2 ph1 residual
+     - OTA2 ph2 residual
+     - v2 high, low
+     - v2 common mode
+   * - ss_cold_rc_low
+     - 17.7 ns
+     - 0.081%
+     - 0.001%
+     - 1.200, 0.590 V
+     - -25 mV
+   * - ff_hot_low_supply
+     - 21.8 ns
+     - 0.546%
+     - 0.053%
+     - 1.229, 0.594 V
+     - 74 mV
+   * - ff_hot_low_supply_rc_high
+     - 31.4 ns
+     - 0.356%
+     - 0.022%
+     - 1.246, 0.609 V
+     - 60 mV
+   * - ff_cold_high_supply
+     - 16.1 ns
+     - 0.144%
+     - 0.002%
+     - 1.208, 0.604 V
+     - 31 mV
+   * - ss_hot_high_supply_rc_low
+     - 21.3 ns
+     - 0.431%
+     - 0.007%
+     - 1.213, 0.572 V
+     - -30 mV
+   * - sf_cold
+     - 25.7 ns
+     - 0.094%
+     - 0.002%
+     - 1.253, 0.575 V
+     - 32 mV
+   * - fs_hot
+     - 29.0 ns
+     - 0.204%
+     - 0.003%
+     - 1.208, 0.595 V
+     - 22 mV
+
+OTA1 now settles within 45 ns at every crossing (31.4 ns at worst, where
+the PMOS-input OTA1 took 48.7 ns at fs_hot). OTA2's phase-1 residual
+misses 0.1% at five crossings, two more than on commit 4190d75
+(ss_hot_high_supply_rc_low went from 0.073 to 0.431% and
+ff_cold_high_supply from 0.011 to 0.144%), and v2's common mode misses
+40 mV at both fast, hot, 1.62 V crossings. The cause of the new misses is
+not shown yet; all of them stand under ``crossed_ota2``.

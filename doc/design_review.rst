@@ -230,21 +230,22 @@ its sign-off run and a 0.9 FS whole-circuit run at ss_cold.
        45 ns.
      - serious
      - Stage-1 charge in one step, DAC 1 earlier, 30% more OTA1 current,
-       a bias resistor that holds the current at cold. 45.0 and 46.8 ns on
-       the schematic and 50.4 and 51.3 ns with the extracted core; still
-       open. The plan is wrong here: with the LVT PMOS pair that its offset
-       budget asks for (3.3 pF) and the wait for DAC 1, 45 ns at the slow
-       corners does not fit the 4 mW. The third attempt, an LVT NMOS
-       input pair at vcm with the stage-1 top plates at vcm, settles in
-       36.4 ns at worst (ss_hot) with the extracted core at the same
-       current.
+       a bias resistor that holds the current at cold. This gave 45.0 and
+       46.8 ns on the schematic and 50.4 and 51.3 ns with the extracted
+       core. The plan is wrong here: with the LVT PMOS pair that its offset
+       budget asks for (3.3 pF), 45 ns at the slow corners does not fit the
+       4 mW. The third attempt, an LVT NMOS input pair at vcm with the
+       stage-1 top plates at vcm, settles in 36.4 ns at worst (ss_hot) with
+       the extracted core at the same current.
      - ``ota1_settling`` at every corner, ``ota1_gain`` on the extracted
        OTA.
    * - C4
      - OTA1 gain 62.5 dB at ff_hot in economy mode.
      - medium
      - A wider CMFB control device: 65.3 dB at worst. Boosting reached 74 dB
-       but cost settling.
+       but cost settling. The NMOS-input OTA1 of C3 has 62.0 dB at worst
+       (ss_hot, fast mode), so the 70 dB aimed at is not reached, and at
+       three crossed corners in fast mode it is under 60 dB (listed).
      - ``ota1_gain`` on the extracted OTA.
    * - C5
      - Bench output was committed and the tests left run folders in the

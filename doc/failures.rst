@@ -175,6 +175,15 @@ OTA2 with the extracted array: phase-2 residual and common mode
    the feedback capacitors.
    The rest of the phase-1 residual came from the array (see Layout).
 
+NMOS-input OTA1 under 60 dB at crossed corners (open)
+   The OTA1 with the LVT NMOS pair holds 62.0 dB at the locked corners
+   (ss_hot, fast mode, extracted), but ``make crossed`` on the schematic
+   (``ota1_ac``, commit b457324) read 58.9 dB at fs_hot and 59.9 dB at
+   both fast, hot, 1.62 V crossings in fast mode, where the previous PMOS-input
+   OTA read 61.5 dB at worst. All three misses are at 125 C with a 1.62 V
+   supply, and their cause is not shown yet. Not attempted; the case stands in
+   ``signoff/pending`` as ``crossed_ota1_gain``.
+
 Comparator and clock generator
 ------------------------------
 
@@ -367,14 +376,49 @@ Comparator latches flipped by the simulator at the end of ph2
    hold 0.5 ns, as the settling and reset decks already did, and the power
    deck, whose 400 ns economy cycles would take 800 points each at 0.5 ns,
    keeps 2 ns with trtol = 7, which left one flip in its 48 fast-mode
-   cycles. The sine keeps 2 ns and trtol = 12 (open): at
-   0.5 ns its record ran for more than 100 minutes of CPU in CI, which would
-   take CI's wall time to its limit. The ff_hot step
+   cycles. The sine kept 2 ns and trtol = 12 at first, because at
+   0.5 ns its record ran for more than 100 minutes of CPU in CI. With device
+   bypass (below) it holds 0.5 ns. The ff_hot step
    then reads +0.003% with no latch changing state while its strobe is
    high in 340 cycles (2947 s of CPU against 2258 s), and trtol = 7 instead
    cost 36% on a 13-cycle run. The -0.98% at ss_hot at reltol 1e-3 was the
    same fault: with the 0.5 ns step that run reads -0.034%, so ``dcstep``
    and ``offset`` now run at 1e-3.
+
+Where the latch flips come from
+   A listing of the ff_hot record around one flip shows it. One step of
+   0.89 ns, from 1105.9 to 1106.8 ns, held the whole fall of ph2. In that
+   step the StrongARM of quantiser 1, whose strobe stayed high and whose
+   inputs moved by 7 mV, went from its held outputs (0 and 1.98 V) to 0.96
+   and 0.70 V, so both inverters drove the SR latch's inputs high, and in the
+   next step the latch settled the other way. Nothing in the circuit drives
+   those nodes then. With so long a step the node capacitances hold the pair
+   far less than its transistors do, and the Newton iterations across the
+   many edges of ph2 carried it into the other state. The edge comes from the
+   clock generator's own delays, not from a source breakpoint, so only a
+   limit on the whole record keeps the step short there.
+
+   Short runs at ff_hot (41 cycles, old netlists, 2 ns steps) show how
+   erratic it is: no flip at trtol 12, 13 at trtol 7, 7 with Gear
+   integration and 24 with trapezoidal damping (xmu 0.4). The sine record
+   at tt with 2 ns steps had 14 flips at reltol 3e-4 (65.3 dB) and 25 at
+   1e-3 (32.9 dB), which is also what read 42.9 dB in "CPU of the DC step"
+   above. At 0.5 ns no record had a flip, the sine's included (64.5 dB at
+   3e-4, 58.4 dB at 1e-3, so it keeps 3e-4). The sine deck now holds
+   0.5 ns too. These runs used the core of commit 196bc21 with the
+   sign-off's start-up file, seven other simulations sharing the machine.
+
+Device bypass
+   By default ngspice evaluates every transistor at every Newton iteration.
+   With ``option bypass=1`` a transistor whose terminal voltages moved less
+   than the tolerances keeps its last evaluation. A 20-cycle run at tt took
+   62.2 s instead of 94.5 s, and the 0.5 ns sine 4095 s instead of 6308 s
+   in the last CI run. The DC-step at ff_hot and ss_hot took 1411 and 1486 s
+   (2527 s at most before), with the levels moved by 0.024% of full scale
+   at most (ss_hot upper level 0.499695 to 0.499939 FS) and no flip. It is
+   on in the DC-step, offset, power, reset and sine decks. It stays off in
+   the settling deck: at ss_hot it took OTA2's phase-2 residual from 0.044%
+   to 0.239%, because a slow settling tail is exactly what bypass freezes.
 
 Measurement code
 ----------------
