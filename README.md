@@ -58,53 +58,32 @@ registers them on the rising edge.
 
 ## Results
 
-The figures below come from one clean-clone CI run of commit bac37e1
-(`.ci/run` with an empty HOME on an 8-core machine), which ran `signoff run`
-on `caparray`, `mash` and `ota1`, except where a row names another run. The
-whole-circuit benches simulate the extracted core (`ota1` and `caparray`
-from their layouts, with parasitic capacitance) and every other block from
-its schematic netlist with junction areas and estimated wire loads. The
-behavioural model and the logic are not built yet, so their rows
-(`sndr_fast`, `sndr_economy`, `model_agreement`, `logic_*`) stand in
-`signoff/pending`, as does every row below that is not met. ngspice devices
-are silent in transient, so the transistor SNDR is quantisation and
-distortion alone.
-
-Two benches differ from that run. Its power bench, then held to 0.5 ns
-steps, was stopped after 63 minutes, because its 400 ns economy cycles took
-too long for CI; the power rows below come from a separate run of the
-committed power deck (2 ns steps, trtol 7) with the sign-off's own ngspice
-start-up file on the same extracted netlists (commit 451d10f). In it four
-comparator latches flipped at the end of ph2 in the 179 economy cycles and
-one in the 48 fast ones, the simulator fault that `doc/failures.rst`
-describes. The sine below was run at
-0.5 ns; the committed sine deck keeps 2 ns to stay inside CI's time, as it
-was before this round (see Cost).
-
-Not run: the whole CI on the final commit. It differs from bac37e1 in the
-power deck (the separate run above), the sine deck's 2 ns step, whose
-SNDR on this round's circuit has not been measured, the pending list and
-the documents.
-
-The second drawing of the capacitor array (commit 3b6a96e) changed the rows
-marked "separate run": `ota1_settle` was run at the four corners and
-`capratio` with 8 samples at tt, both on that drawing, and `signoff run
-signoff/caparray.toml` passed on it. The other whole-circuit benches
-(`dcstep`, `offset`, `sine`, `power`, `reset_release`) have not been run on
-it yet.
+The figures below come from one clean-clone CI run of commit b457324
+(`.ci/run` with an empty HOME on an 8-core machine: 65 passed, 0 failed,
+64 minutes), which ran `signoff run` on `caparray`, `mash` and `ota1`. The
+commits after it change only documents and the project's own rows of
+`signoff/pending`. The whole-circuit benches simulate the extracted core
+(`ota1` and `caparray` from their layouts, with parasitic capacitance) and
+every other block from its schematic netlist with junction areas and
+estimated wire loads. `mash` ends SIGNOFF OPEN: every row on transistors is
+met at every corner it names, and what fails is the behavioural model and
+the logic, which are not built yet (`sndr_fast`, `sndr_economy`,
+`model_agreement`, `logic_*`, listed in `signoff/pending`). `caparray` and
+`ota1` end SIGNOFF PASS. ngspice devices are silent in transient, so the
+transistor SNDR is quantisation and distortion alone.
 
 | row | figure | limit | where | status |
 |---|---|---|---|---|
-| sine_typical | 65.0 dB (with the time step held to 0.5 ns) | >= 60 dB | tt | met |
-| gain | -0.067% (all corners -0.067 to -0.031%) | +-0.5% | ff_hot | met |
-| offset | 3.64 mV (6 mismatch samples, -2.71 to 3.64) | +-6 mV | tt | met |
-| power_fast | 3.895 mW (separate run) | <= 4 mW | tt | met |
-| power_economy | 1.067 mW (separate run) | <= 1.3 mW | tt | met |
-| ota1_gain | 65.1 dB (65.1 to 72.4, both modes) | >= 60 dB | ss_hot, fast | met |
-| ota1_settling | 52.3 ns (41.9 to 52.3; 50.4 at ss_cold; separate runs of 3b6a96e) | <= 45 ns | ss_hot | missed, pending |
-| cap_ratio | -0.072% (8 mismatch samples, separate run of 3b6a96e) | +-0.5% | tt | met |
-| ota1_stability | 78.3 deg | >= 60 deg | ff_hot, economy | met |
-| ota1_cm_stability | 94.4 deg | >= 45 deg | tt, economy | met |
+| sine_typical | 67.0 dB | >= 60 dB | tt | met |
+| gain | -0.089% (-0.089 to +0.089%) | +-0.5% | ss_hot, ff_hot | met |
+| offset | 4.03 mV (6 mismatch samples, -1.68 to 4.03) | +-6 mV | tt | met |
+| power_fast | 3.910 mW | <= 4 mW | tt | met |
+| power_economy | 1.065 mW | <= 1.3 mW | tt | met |
+| ota1_gain | 62.0 dB (62.0 to 72.4, both modes) | >= 60 dB | ss_hot, fast | met |
+| ota1_settling | 36.4 ns (24.2 to 36.4) | <= 45 ns | ss_hot | met |
+| cap_ratio | -0.072% (8 mismatch samples) | +-0.5% | tt | met |
+| ota1_stability | 71.3 deg | >= 60 deg | ss_cold, economy | met |
+| ota1_cm_stability | 97.2 deg | >= 45 deg | ss_hot, economy | met |
 | ota2_stability | 85.5 deg | >= 60 deg | ff_hot, fast | met |
 | ota2_cm_stability | 77.2 deg | >= 45 deg | ss_hot, fast | met |
 | ota2_booster_stability | 63.9 deg | >= 45 deg | tt, economy | met |
@@ -116,83 +95,57 @@ The project's own rows:
 | row | figure | limit | where | status |
 |---|---|---|---|---|
 | bias_startup_slow | 0 us on the 1 ms ramp, both modes | <= 10 us | all | met |
-| fb_trio_match | -0.039% (separate run of 3b6a96e) | +-0.05% | tt, 8 samples | met |
-| fb_s1_match | 0.066% (separate run of 3b6a96e) | +-0.3% | tt, 8 samples | met |
-| dac2_i2_match | -0.17% (separate run of 3b6a96e) | +-0.3% | tt, 8 samples | met |
-| v2_dac2_match | 0.068% (separate run of 3b6a96e) | +-0.3% | tt, 8 samples | met |
-| ota2_ph1_settling | 0.079% (0.034 to 0.079, separate runs of 3b6a96e) | <= 0.1% | ss_cold | met |
-| ota2_ph2_settling | 0.073% (separate runs of 3b6a96e) | <= 0.1% | ss_hot | met |
-| v2_swing_high, v2_swing_low | 1.238 V, 0.574 V (separate runs of 3b6a96e) | <= 1.30 V, >= 0.45 V | ss_hot, ss_cold | met |
-| v2_common_mode | 28.3 mV (-20.1 to 28.3, separate runs of 3b6a96e) | +-40 mV | ff_hot | met |
+| fb_trio_match | -0.039% | +-0.05% | tt, 8 samples | met |
+| fb_s1_match | 0.066% | +-0.3% | tt, 8 samples | met |
+| dac2_i2_match | -0.173% | +-0.3% | tt, 8 samples | met |
+| v2_dac2_match | 0.068% | +-0.3% | tt, 8 samples | met |
+| ota2_ph1_settling | 0.071% (0.038 to 0.071) | <= 0.1% | ss_cold | met |
+| ota2_ph2_settling | 0.058% | <= 0.1% | ss_hot | met |
+| v2_swing_high, v2_swing_low | 1.227 V, 0.586 V | <= 1.30 V, >= 0.45 V | ff_hot | met |
+| v2_common_mode | 27.0 mV (-20.2 to 27.0) | +-40 mV | ff_hot | met |
 | switch_ron | 238 ohm | <= 1000 ohm | ss_cold | met |
-| reset_common_mode | 16.7 mV | <= 50 mV | ss_cold | met |
-| reset_empties_v1, _v2 | 1.00 mV, 0.47 mV | <= 5 mV | ss_cold | met |
-| economy_conversion | 0.005% FS (separate run) | +-0.3% FS | tt | met |
+| reset_common_mode | 6.4 mV | <= 50 mV | ss_cold | met |
+| reset_empties_v1, _v2 | 1.46 mV, 0.31 mV | <= 5 mV | ss_cold | met |
+| economy_conversion | -0.001% FS | +-0.3% FS | tt | met |
 
 The drawn cells pass their own configurations: `ota1` (DRC, LVS,
 extraction, `ota1_gain` on the extracted OTA alone) and `caparray` (DRC,
 LVS, extraction, `cap_ratio`, and the planted layout fault caught by LVS).
-
-### First OTA after that run
-
-OTA1 was changed after the runs above to an LVT NMOS input pair at vcm (see
-`doc/design.md`), so the rows it touches were rerun on their own with the
-extracted core. The settling runs (`m_ext_CORNER`) use the second drawing
-of the array; the offset and reset runs (`n8_ext_*`) still used the first.
-The runs are folders of `run_ota1c/` on branch ota1c.
-
-| row | figure | limit | where | status | run |
-|---|---|---|---|---|---|
-| ota1_settling | 36.4 ns (24.2 to 36.4) | <= 45 ns | ss_hot | met | `m_ext_CORNER` |
-| offset | 4.03 mV (6 mismatch samples, -1.81 to 4.03) | +-6 mV | tt | met | `n8_ext_offset` |
-| ota1_gain | 62.0 dB (62.0 to 72.4, both modes) | >= 60 dB | ss_hot, fast | met | `ota1_signoff2` |
-| ota1_stability | 71.3 deg | >= 60 deg | ss_cold, economy | met | `ota1_signoff2` |
-| ota1_cm_stability | 97.2 deg | >= 45 deg | ss_hot, economy | met | `ota1_signoff2` |
-| vcmi_stability | 58.2 deg | >= 45 deg | ss_cold | met | `vcmi_ac_CORNER` |
-| ota2_ph1_settling | 0.071% (0.040 to 0.071) | <= 0.1% | ss_cold | met | `m_ext_CORNER` |
-| ota2_ph2_settling | 0.058% | <= 0.1% | ss_hot | met | `m_ext_CORNER` |
-| v2_swing_high, v2_swing_low | 1.227 V, 0.586 V | <= 1.30 V, >= 0.45 V | ff_hot | met | `m_ext_CORNER` |
-| v2_common_mode | 27.0 mV (-20.2 to 27.0) | +-40 mV | ff_hot | met | `m_ext_CORNER` |
-| reset_common_mode | 17.4 mV | <= 50 mV | ss_cold | met | `n8_ext_reset_ss_cold` |
-| reset_empties_v1, _v2 | 1.34 mV, 0.27 mV | <= 5 mV | ss_cold | met | `n8_ext_reset_ss_cold` |
-
-Not rerun with the new OTA1: sine, dcstep, power (the cell's fast-mode
-current in its operating point is unchanged at 818 uA at tt), economy
-conversion and the crossed corners.
+Outside CI, the crossed corners (`make crossed`, schematic netlists) find
+OTA1's gain under 60 dB at three hot, 1.62 V crossings and OTA2's phase-1
+residual over 0.1% at five crossings; both are listed in `signoff/pending`
+and described in `doc/crossed_corners.rst`.
 
 ### Cost
 
 CPU of each whole-circuit bench in the same run (ngspice's analysis time,
-with eight simulations sharing eight cores), against the plan's targets of
-about 3 s a cycle, 30 minutes for the longest run and 3 core-hours for the
-sign-off run:
+with up to eight simulations sharing eight cores), against the plan's
+targets of about 3 s a cycle, 30 minutes for the longest run and 3
+core-hours for the sign-off run:
 
-| bench | runs | CPU | per run |
-|---|---|---|---|
-| dcstep | 4 | 9697 s | 2527 s |
-| offset | 6 | 7579 s | 1333 s |
-| sine | 1 | 6308 s | 6308 s |
-| ota1_settle | 4 | 1609 s | 422 s |
-| reset_release | 1 | 409 s | 409 s |
-| power (separate run, machine less loaded) | 1 | 2116 s | 2116 s |
-| every other bench, in all three configurations | 61 | 45 s | under 5 s |
+| bench | runs | cycles a run | CPU | per run |
+|---|---|---|---|---|
+| dcstep | 4 | 350 | 5564 s | 1391 s |
+| offset | 6 | 179 | 4523 s | 754 s |
+| sine | 1 | 553 | 3772 s | 3772 s |
+| power | 1 | 48 fast, 179 economy | 1915 s | 1915 s |
+| ota1_settle | 4 | 34 | 1305 s | 326 s |
+| reset_release | 1 | 60 | 243 s | 243 s |
+| every other bench, in all three configurations | 61 | | 82 s | under 5 s |
 
-The sign-off run therefore still takes about 7 core-hours, and CI's wall
-time was 108 minutes, set by the sine, which took 105 minutes at 0.5 ns.
-The committed sine deck keeps 2 ns, at which the same record took 4077 s
-in the clean-clone CI run of commit d15491b, whose wall time was 70
-minutes. Both targets are missed, and on a 2-core machine the sign-off run
-would not finish inside CI's 120 minutes.
-What was tried, each measured: KLU (41% less at identical codes), an
-8-cycle power-up from a set operating point instead of 20 cycles, one
-transient for both DC levels, one settling run for both OTAs, reltol 1e-3
-for the power, reset, DC-step and offset runs, and fewer fingers in the
-drawn OTA1. The DC-step and offset decks now also hold their time step to
-0.5 ns, which costs about as much as the looser tolerance saves, because
-the 2 ns steps let the simulator flip the comparator latches (see
-`doc/failures.rst`). Not tried yet: fewer devices and time points in the
-clock generator, comparators and DAC decoders, and a shorter sine record
-on transistors with the long spectra on the model.
+The sign-off run took 4.83 core-hours (7.1 in the previous CI run) and CI's
+wall time was 64 minutes (108 before), set by the sine. The DC benches run
+at about 4 s a cycle and the sine at 6.8 s, so all three targets are still
+missed. Measured on the way: KLU (41% less at identical codes), an 8-cycle
+power-up from a set operating point instead of 20 cycles, one transient for
+both DC levels, one settling run for both OTAs, reltol 1e-3 for the power,
+reset, DC-step and offset runs, and device bypass (about a third less) in
+every whole-circuit deck but the settling one. The time step stays at
+0.5 ns, because 2 ns steps let the simulator flip the comparator latches
+(see `doc/failures.rst`), and the sine keeps reltol 3e-4, because 1e-3 took
+its SNDR from 64.5 to 58.4 dB. Not tried yet: fewer devices and time points
+in the clock generator (185 of the 763 transistors), comparators and DAC
+decoders.
 
 ## Using it
 

@@ -180,12 +180,13 @@ at ss_cold.
 |---|---|---|
 | ss_hot | 31.0 ns | 36.4 ns |
 | ss_cold | 21.2 ns | 25.8 ns |
-| tt | | 25.7 |
+| tt | | 25.7 ns |
 | ff_hot | | 24.2 ns |
 
 The table gives the largest step's settling to 0.1% (runs
 `run_ota1c/n8_sch_CORNER` and, with the second drawing of the array,
-`run_ota1c/m_ext_CORNER` of branch ota1c).
+`run_ota1c/m_ext_CORNER` of branch ota1c). The clean-clone CI run of
+commit b457324 read the same four extracted figures (36.4 ns at ss_hot).
 The PMOS-input cut took 45.6 and 40.6 ns at ss_hot and ss_cold on the
 schematic core in the same bench (`run_ota1c/base_sch_CORNER`).
 
