@@ -9,9 +9,7 @@ vinn inn_s 0 {vcm}
 
 .control
 option klu
-* Device bypass skips transistors whose terminals did not move since their
-* last evaluation. It cut the CPU by a third, and moved the DC-step levels
-* at ff_hot and ss_hot by 0.024% of full scale at most.
+* device bypass, as in dcstep
 option bypass=1
 * A DC reading averages the loop's own tolerance error away, so 1e-3 does here.
 option reltol=1e-3

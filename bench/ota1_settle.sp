@@ -12,6 +12,8 @@ vinn inn_s 0 sin({vcm} 0.36 {1/(40*period)} 0 0 180)
 
 .control
 option klu
+* No device bypass here: it freezes slow settling tails, and took OTA2's
+* phase-2 residual at ss_hot from 0.044% to 0.239%.
 set num_threads=1
 save xdut.v1p xdut.v1n xdut.v2p xdut.v2n xdut.ph1 xdut.ph2 rst vcm
 tran 0.2n 3.4u 0 0.5n

@@ -11,9 +11,7 @@ vinn inn_s 0 {vcm-0.4*x}
 * economy conversion.
 .control
 option klu
-* Device bypass skips transistors whose terminals did not move since their
-* last evaluation. It cut the CPU by a third, and moved the DC-step levels
-* at ff_hot and ss_hot by 0.024% of full scale at most.
+* device bypass, as in dcstep
 option bypass=1
 * The Newton tolerance of 1e-3 cuts the run by about 40%. Power is an
 * average, and the readings of this deck stand far from their limits.

@@ -11,14 +11,10 @@ vinn inn_s 0 {vcm-0.4*x}
 * its level after the operating point, so the reset comes after that.
 .control
 option klu
-* Device bypass skips transistors whose terminals did not move since their
-* last evaluation. It cut the CPU by a third, and moved the DC-step levels
-* at ff_hot and ss_hot by 0.024% of full scale at most.
+* device bypass, as in dcstep
 option bypass=1
-* The Newton tolerance of 1e-3 cuts the run by about 40%. Power is an
-* average, and the readings of this deck stand far from their limits. On the
-* extracted core the looser tolerance moved the DC-step readings at ss_hot by
-* 0.5% of full scale, so dcstep and offset keep 3e-4.
+* The Newton tolerance of 1e-3 cuts the run by about 40%, and the readings
+* of this deck stand far from their limits.
 option reltol=1e-3
 save xdut.sp xdut.sn vcm xdut.v1p xdut.v1n xdut.v2p xdut.v2n
 tran 50n 6u 0 0.5n

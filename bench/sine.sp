@@ -11,8 +11,8 @@ vinn inn_s 0 sin({vcm} 0.2 {frequency} 0 0 180)
 * 545 rows: 544 recombined samples, 32 to settle and 512 for the spectrum
 .control
 option klu
-* Device bypass cut the CPU of this record by a third. reltol stays at the
-* sign-off's 3e-4, because 1e-3 took the SNDR from 64.5 to 58.4 dB.
+* Device bypass, as in dcstep. reltol stays at the sign-off's 3e-4, because
+* 1e-3 took the SNDR from 64.5 to 58.4 dB.
 option bypass=1
 save y1_0 y1_1 y2_0 y2_1 y2_2 y2_3
 * Steps longer than 0.5 ns across a clock edge flipped the comparator latches

@@ -61,8 +61,9 @@ registers them on the rising edge.
 The figures below come from one clean-clone CI run of commit b457324
 (`.ci/run` with an empty HOME on an 8-core machine: 65 passed, 0 failed,
 64 minutes), which ran `signoff run` on `caparray`, `mash` and `ota1`. The
-commits after it change only documents and the project's own rows of
-`signoff/pending`. The whole-circuit benches simulate the extracted core
+commits after it change only documents, deck comments and the project's own
+rows of `signoff/pending`; a second clean-clone CI run of commit f3eb6e5
+gave the same figures in 57 minutes and 4.23 core-hours. The whole-circuit benches simulate the extracted core
 (`ota1` and `caparray` from their layouts, with parasitic capacitance) and
 every other block from its schematic netlist with junction areas and
 estimated wire loads. `mash` ends SIGNOFF OPEN: every row on transistors is
@@ -111,7 +112,9 @@ The project's own rows:
 The drawn cells pass their own configurations: `ota1` (DRC, LVS,
 extraction, `ota1_gain` on the extracted OTA alone) and `caparray` (DRC,
 LVS, extraction, `cap_ratio`, and the planted layout fault caught by LVS).
-Outside CI, the crossed corners (`make crossed`, schematic netlists) find
+Not run: mismatch in the `ota1` configuration (its note says so), the
+whole circuit at the crossed corners, and every row of the behavioural
+model and the logic. Outside CI, the crossed corners (`make crossed`, schematic netlists) find
 OTA1's gain under 60 dB at three hot, 1.62 V crossings and OTA2's phase-1
 residual over 0.1% at five crossings; both are listed in `signoff/pending`
 and described in `doc/crossed_corners.rst`.
