@@ -113,7 +113,7 @@ The drawn cells pass their own configurations: `ota1` (DRC, LVS,
 extraction, `ota1_gain` on the extracted OTA alone) and `caparray` (DRC,
 LVS, extraction, `cap_ratio`, and the planted layout fault caught by LVS).
 Not run: mismatch in the `ota1` configuration (its note says so), the
-whole circuit at the crossed corners, and every row of the behavioural
+DC-step, offset, sine and power benches at the crossed corners, and every row of the behavioural
 model and the logic. Outside CI, the crossed corners (`make crossed`, schematic netlists) find
 OTA1's gain under 60 dB at three hot, 1.62 V crossings and OTA2's phase-1
 residual over 0.1% at five crossings; both are listed in `signoff/pending`
