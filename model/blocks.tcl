@@ -1,0 +1,120 @@
+# Block runs of the model: each deck through the run's header and netlist
+package require Tcl 8.6
+
+namespace eval blocks {
+    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+}
+
+proc blocks::environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set"
+    }
+    return $::env($name)
+}
+
+# The run folder: signoff's, or a folder of our own when tried by hand
+proc blocks::folder {} {
+    return [blocks::environment SIGNOFF_DIR]
+}
+
+# ngspice reads .spiceinit from the folder it starts in
+proc blocks::spiceinit {folder} {
+    set path [file join $folder .spiceinit]
+    if {![file exists $path]} {
+        set handle [open $path w]
+        puts $handle "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
+        close $handle
+    }
+}
+
+# Figures that a log prints as "name = number". A name printed twice, a
+# value that is not a number, or an ngspice error fails the run.
+proc blocks::figures {log deck} {
+    set figures [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^\s*(Error|ERROR)\b} $line] || [string match "*simulation(s) aborted*" $line]} {
+            error "$deck: ngspice: [string trim $line]"
+        }
+        if {[regexp {^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$} $line -> name value]} {
+            if {![regexp $blocks::number $value]} {
+                error "$deck: $name = $value is not a number"
+            }
+            if {[dict exists $figures $name]} {
+                error "$deck: $name printed twice"
+            }
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+# Runs one deck of model/decks with the corner's models and the listed
+# cells. The deck's own includes of circuit files are dropped, since the
+# netlist brings those cells (extracted where drawn). Returns its figures.
+proc blocks::run {deck {parameters {}}} {
+    set folder [blocks::folder]
+    set header [blocks::environment SIGNOFF_HEADER]
+    set netlist [blocks::environment SIGNOFF_NETLIST]
+    blocks::spiceinit $folder
+
+    set handle [open $deck]
+    set lines [split [read $handle] \n]
+    close $handle
+    set name [file rootname [file tail $deck]]
+    set run [file join $folder $name.sp]
+    set out [open $run w]
+    puts $out [lindex $lines 0]
+    puts $out ".include \"$header\""
+    puts $out ".include \"$netlist\""
+    foreach {parameter value} $parameters {
+        puts $out ".param $parameter=$value"
+    }
+    foreach line [lrange $lines 1 end] {
+        if {[regexp -nocase {^\s*\.include\s+\S*circuit/} $line]} {
+            continue
+        }
+        if {[regexp -nocase {^\s*\.param\s+(\w+)\s*=} $line -> parameter] && [dict exists $parameters $parameter]} {
+            continue
+        }
+        puts $out $line
+    }
+    close $out
+
+    set log [file join $folder $name.log]
+    set status [catch {exec ngspice -b $run > $log 2>@1} message]
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    if {$status} {
+        error "$name: ngspice failed ($message); see $log"
+    }
+    set figures [blocks::figures $text $name]
+    if {[dict size $figures] == 0} {
+        error "$name: no figures printed; see $log"
+    }
+    return $figures
+}
+
+# CPU seconds that a deck's log reports, summed over its analyses
+proc blocks::cpu {folder} {
+    set total 0.0
+    foreach log [glob -nocomplain -directory $folder *.log] {
+        set handle [open $log]
+        foreach line [split [read $handle] \n] {
+            if {[regexp {Total analysis time.*=\s*([0-9.eE+-]+)} $line -> seconds]} {
+                set total [expr {$total + $seconds}]
+            }
+        }
+        close $handle
+    }
+    return $total
+}
+
+# Tried by hand: tclsh model/blocks.tcl DECK... prints every figure
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    foreach deck $argv {
+        dict for {name value} [blocks::run $deck] {
+            puts "$name = $value"
+        }
+    }
+}
