@@ -2,15 +2,31 @@
 
 CONFIG := signoff/mash.toml
 
-.PHONY: test spectrum signoff layout layout-ota1 layout-caparray clean
+.PHONY: test spectrum spectrum-transistors records signoff layout layout-ota1 layout-caparray clean
 
 # measurement code and its cases
 test:
 	tclsh tests/all.tcl
 
+# the model at the typical corner, its block runs included: SNDR of a
+# -6 dBFS sine in both modes and the spectra
+MODEL_RUN := build/signoff/mash.sim.model/spec/model/tt
+spectrum: layout
+	signoff sim $(CONFIG) model --corner tt
+	@echo "spectra in $(MODEL_RUN)/spectrum_fast.txt and spectrum_economy.txt"
+
 # the whole circuit at the typical corner, -6 dBFS sine, SNDR from 512 cycles
-spectrum:
+spectrum-transistors: layout
 	signoff sim $(CONFIG) sine --corner tt
+
+# the model's long records at the typical corner, once and outside CI; the
+# DC sweep runs with the mismatch of eight samples. Tables land in
+# build/signoff/records.sim.*/spec/*/tt*/.
+records: layout
+	signoff sim model/records.toml amplitude --corner tt
+	signoff sim model/records.toml overload --corner tt
+	signoff sim model/records.toml economy --corner tt
+	signoff sim model/records.toml dcsweep --corner tt --samples 8
 
 signoff:
 	signoff run $(CONFIG)

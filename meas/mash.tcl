@@ -197,6 +197,34 @@ proc mash::sndr_db {samples signal band} {
     return [expr {10.0 * log10($signal_power / $noise_power)}]
 }
 
+# Spectrum in dB of full scale, bins 0 .. count/2, with the same periodic
+# Hann window: a full-scale sine reads 0 dB in its bin and its two
+# neighbours together
+proc mash::spectrum_db {samples} {
+    set count [llength $samples]
+    if {$count < 64 || ($count & ($count - 1)) != 0} {
+        error "a spectrum needs a power-of-two record of at least 64 samples, got $count"
+    }
+    set pi [expr {acos(-1)}]
+    set windowed {}
+    set n 0
+    foreach value $samples {
+        lappend windowed [expr {$value * 0.5 * (1.0 - cos(2.0 * $pi * $n / $count))}]
+        incr n
+    }
+    set spectrum [::math::fourier::dft $windowed]
+
+    # a full-scale sine gives (count/4)^2 in its bin and a quarter of that
+    # in each neighbour
+    set reference [expr {1.5 * ($count / 4.0) ** 2}]
+    set result {}
+    for {set bin 0} {$bin <= $count / 2} {incr bin} {
+        lassign [lindex $spectrum $bin] re im
+        lappend result [expr {10.0 * log10(max($re * $re + $im * $im, 1e-30) / $reference)}]
+    }
+    return $result
+}
+
 # Waveforms as wrdata writes them: time, value, time, value ...
 proc mash::read_waves {path columns} {
     set waves [lrepeat [expr {$columns + 1}] {}]

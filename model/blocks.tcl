@@ -2,6 +2,7 @@
 package require Tcl 8.6
 
 namespace eval blocks {
+    variable logs {}
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
@@ -27,6 +28,33 @@ proc blocks::spiceinit {folder} {
     }
 }
 
+# The corner's header. A deck bench's folder has none of its own (its
+# script runs after the deck), so there the header is what signoff put
+# ahead of the cells in the deck it ran.
+proc blocks::header {} {
+    set header [blocks::environment SIGNOFF_HEADER]
+    if {[file exists $header]} {
+        return $header
+    }
+    set folder [blocks::folder]
+    set deck [file join $folder run.sp]
+    if {![file exists $deck]} {
+        error "neither $header nor $deck exists"
+    }
+    set handle [open $deck]
+    set lines [split [read $handle] \n]
+    close $handle
+    set end [lsearch -exact $lines ".include cells.spice"]
+    if {$end < 1} {
+        error "$deck has no '.include cells.spice' line to end the header"
+    }
+    set header [file join $folder model_header.spice]
+    set handle [open $header w]
+    puts $handle [join [lrange $lines 1 [expr {$end - 1}]] \n]
+    close $handle
+    return $header
+}
+
 # Figures that a log prints as "name = number". A name printed twice, a
 # value that is not a number, or an ngspice error fails the run.
 proc blocks::figures {log deck} {
@@ -48,19 +76,20 @@ proc blocks::figures {log deck} {
     return $figures
 }
 
-# Runs one deck of model/decks with the corner's models and the listed
-# cells. The deck's own includes of circuit files are dropped, since the
-# netlist brings those cells (extracted where drawn). Returns its figures.
-proc blocks::run {deck {parameters {}}} {
+# Runs one deck with the corner's models and the listed cells, its
+# parameters set to the given values; tag names the run's files. The deck's
+# own includes of circuit files are dropped, since the netlist brings those
+# cells (extracted where drawn). Returns its figures.
+proc blocks::run {deck {parameters {}} {tag ""}} {
     set folder [blocks::folder]
-    set header [blocks::environment SIGNOFF_HEADER]
+    set header [blocks::header]
     set netlist [blocks::environment SIGNOFF_NETLIST]
     blocks::spiceinit $folder
 
     set handle [open $deck]
     set lines [split [read $handle] \n]
     close $handle
-    set name [file rootname [file tail $deck]]
+    set name [file rootname [file tail $deck]]$tag
     set run [file join $folder $name.sp]
     set out [open $run w]
     puts $out [lindex $lines 0]
@@ -81,24 +110,25 @@ proc blocks::run {deck {parameters {}}} {
     close $out
 
     set log [file join $folder $name.log]
+    lappend blocks::logs $log
+    set here [pwd]
+    cd $folder
     set status [catch {exec ngspice -b $run > $log 2>@1} message]
+    cd $here
     set handle [open $log]
     set text [read $handle]
     close $handle
     if {$status} {
         error "$name: ngspice failed ($message); see $log"
     }
-    set figures [blocks::figures $text $name]
-    if {[dict size $figures] == 0} {
-        error "$name: no figures printed; see $log"
-    }
-    return $figures
+    return [blocks::figures $text $name]
 }
 
-# CPU seconds that a deck's log reports, summed over its analyses
-proc blocks::cpu {folder} {
+# CPU seconds of every block run so far, from the analysis times their
+# logs report
+proc blocks::cpu {} {
     set total 0.0
-    foreach log [glob -nocomplain -directory $folder *.log] {
+    foreach log $blocks::logs {
         set handle [open $log]
         foreach line [split [read $handle] \n] {
             if {[regexp {Total analysis time.*=\s*([0-9.eE+-]+)} $line -> seconds]} {

@@ -74,11 +74,12 @@ module mash_model #(
     integer half_b;
     logic odd = 1'b0;
 
-    // parameter file: one "name value" pair a line
+    // parameter file: one "name value" pair a line; names are read into a
+    // plain vector, because Icarus mishandles a case on a string variable
     task automatic load(input string path);
         integer file;
         integer count;
-        string name;
+        reg [8*32-1:0] name;
         real value;
         file = $fopen(path, "r");
         if (file == 0) begin
@@ -88,38 +89,36 @@ module mash_model #(
         while (!$feof(file)) begin
             count = $fscanf(file, "%s %f\n", name, value);
             if (count == 2) begin
-                case (name)
-                    "a1": a1 = value;
-                    "c_fbp": c_fbp = value;
-                    "c_fbe": c_fbe = value;
-                    "c_fbo": c_fbo = value;
-                    "b_x2": b_x2 = value;
-                    "b_v2": b_v2 = value;
-                    "b_dac2a": b_dac2a = value;
-                    "b_dac2b": b_dac2b = value;
-                    "h": h = value;
-                    "pole1": pole1 = value;
-                    "gain1": gain1 = value;
-                    "pole2": pole2 = value;
-                    "gain2": gain2 = value;
-                    "settle1": settle1 = value;
-                    "settle2_sample": settle2_sample = value;
-                    "settle2": settle2 = value;
-                    "offset1_low": offset1_low = value;
-                    "offset1_high": offset1_high = value;
-                    "offset2_0": offset2[0] = value;
-                    "offset2_1": offset2[1] = value;
-                    "offset2_2": offset2[2] = value;
-                    "offset2_3": offset2[3] = value;
-                    "input_offset": input_offset = value;
-                    "noise_x": noise_x = value;
-                    "noise_v2": noise_v2 = value;
-                    "seed": seed = $rtoi(value);
-                    default: begin
-                        $display("mash_model: unknown parameter %s in %s", name, path);
-                        $fatal(1);
-                    end
-                endcase
+                if (name == "a1") a1 = value;
+                else if (name == "c_fbp") c_fbp = value;
+                else if (name == "c_fbe") c_fbe = value;
+                else if (name == "c_fbo") c_fbo = value;
+                else if (name == "b_x2") b_x2 = value;
+                else if (name == "b_v2") b_v2 = value;
+                else if (name == "b_dac2a") b_dac2a = value;
+                else if (name == "b_dac2b") b_dac2b = value;
+                else if (name == "h") h = value;
+                else if (name == "pole1") pole1 = value;
+                else if (name == "gain1") gain1 = value;
+                else if (name == "pole2") pole2 = value;
+                else if (name == "gain2") gain2 = value;
+                else if (name == "settle1") settle1 = value;
+                else if (name == "settle2_sample") settle2_sample = value;
+                else if (name == "settle2") settle2 = value;
+                else if (name == "offset1_low") offset1_low = value;
+                else if (name == "offset1_high") offset1_high = value;
+                else if (name == "offset2_0") offset2[0] = value;
+                else if (name == "offset2_1") offset2[1] = value;
+                else if (name == "offset2_2") offset2[2] = value;
+                else if (name == "offset2_3") offset2[3] = value;
+                else if (name == "input_offset") input_offset = value;
+                else if (name == "noise_x") noise_x = value;
+                else if (name == "noise_v2") noise_v2 = value;
+                else if (name == "seed") seed = $rtoi(value);
+                else begin
+                    $display("mash_model: unknown parameter %0s in %s", name, path);
+                    $fatal(1);
+                end
             end else if (count > 0) begin
                 $display("mash_model: unreadable line in %s", path);
                 $fatal(1);

@@ -69,6 +69,7 @@ module model_tb;
                 run = run + 1;
                 if (run >= 12) begin
                     resets = resets + 1;
+                    $display("reset_at = %0d", cycles);
                     rst = 1'b1;
                     pulse = 2;
                     run = 0;

@@ -157,6 +157,24 @@ test sndr-7 {a signal outside the band fails} -body {
     mash::sndr_db [tones 512 {20 0.5 0}] 20 16
 } -returnCodes error -match glob -result {*does not lie inside*}
 
+test spectrum-1 {a -6 dBFS sine reads -6 dB over its bin and neighbours} -body {
+    set spectrum [mash::spectrum_db [tones 512 {7 0.5 0.3}]]
+    set power 0.0
+    foreach bin {6 7 8} {
+        set power [expr {$power + 10.0 ** ([lindex $spectrum $bin] / 10.0)}]
+    }
+    format %.2f [expr {10.0 * log10($power)}]
+} -result -6.02
+
+test spectrum-2 {a full-scale tone at another bin reads 0 dB, a spur 40 dB lower} -body {
+    set spectrum [mash::spectrum_db [tones 512 {12 1.0 0.0 30 0.01 0.4}]]
+    list [format %.1f [lindex $spectrum 12]] [format %.1f [expr {[lindex $spectrum 30] - [lindex $spectrum 12]}]]
+} -result {-1.8 -40.0}
+
+test spectrum-3 {a record that is not a power of two fails} -body {
+    mash::spectrum_db [tones 100 {7 0.5 0}]
+} -returnCodes error -match glob -result {*power-of-two*}
+
 test sndr-8 {a clean tone reads far above any limit} -body {
     expr {[mash::sndr_db [tones 512 {7 0.5 0}] 7 16] > 150}
 } -result 1
