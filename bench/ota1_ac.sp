@@ -96,6 +96,7 @@ let ti = -(i(vmp)-i(vmn))/(i(vxn)-i(vxp))
 let tl = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let tdb = db(tl)
 let tph = 180*cph(tl)/pi
+wrdata loop_gain.txt tdb tph
 let cdb = db(ac1.tcm)
 let cph_ = 180*cph(ac1.tcm)/pi
 let gdb = db(ac1.again)
