@@ -32,7 +32,7 @@ proc blocks::spiceinit {folder} {
 proc blocks::figures {log deck} {
     set figures [dict create]
     foreach line [split $log \n] {
-        if {[regexp {^\s*(Error|ERROR)\b} $line] || [string match "*simulation(s) aborted*" $line]} {
+        if {[regexp {^\s*(Error|ERROR)\y} $line] || [string match "*simulation(s) aborted*" $line]} {
             error "$deck: ngspice: [string trim $line]"
         }
         if {[regexp {^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$} $line -> name value]} {
