@@ -117,7 +117,7 @@ xct2dn q2dn vcm sky130_fd_pr__cap_mim_m3_1 w=4.593 l=4.593
 xcmp2d vdd 0 stb2 q2dp q2dn y2d y2db comparator
 cy2d y2d 0 5f
 
-* the latches start low, so the first rise of y is the trip
+* the SR latches start low rather than balanced
 .ic v(y1l)=0 v(y1h)=0 v(y2a)=0 v(y2b)=0 v(y2c)=0 v(y2d)=0
 
 .control

@@ -11,6 +11,16 @@ vcm vcm 0 {vcm}
 vph1 ph1 0 0
 vph2 ph2 0 {vdd}
 
+* The kit gives a conducting nfet_03v3_nvt negative channel noise (-0.08 of
+* 4kT gds at tt), so each native that conducts here gets 4kT gds of its
+* operating point added in parallel: r1 is set to 1/gds before each noise
+* run, and its short-circuit noise current is copied across the switch.
+.subckt native_noise a b
+r1 n 0 1k
+v1 n 0 0
+f1 a b v1 1
+.ends native_noise
+
 * every capacitor of both stages, placed as in the DAC windows of an even cycle:
 * C_s1, C_fbp and C_fbo give their charge to stage 1, C_fbe holds
 xcaps s1p_t s1p_b s1n_t s1n_b fbpp_t fbpp_b fbpn_t fbpn_b fbep_t fbep_b fben_t fben_b fbop_t fbop_b fbon_t fbon_b
@@ -45,6 +55,7 @@ rfben fben_t vcm 1e12
 rfbepb fbep_b vcm 1e12
 rfbenb fben_b vcm 1e12
 
+* added noise of the conducting natives
 xns1pt s1p_t sn native_noise
 xns1nt s1n_t sp native_noise
 xns1pb s1p_b vcm native_noise
@@ -96,6 +107,8 @@ xhpt hp_t vdd s2n 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 xhnt hn_t vdd s2p 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhpb hp_b vdd vcm 0 sky130_fd_pr__nfet_03v3_nvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xhnb hn_b vdd vcm 0 sky130_fd_pr__nfet_03v3_nvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* added noise of the conducting natives
 xnx2pb x2p_b vcm native_noise
 xnx2nb x2n_b vcm native_noise
 xncvpb cvp_b vcm native_noise
@@ -106,23 +119,15 @@ xndbpb dbp_b vcm native_noise
 xndbnb dbn_b vcm native_noise
 xnhpb hp_b vcm native_noise
 xnhnb hn_b vcm native_noise
+
 * OTA2's inputs sit at vcmi, 0.5 V, below its outputs, so a servo closes its DC loop
 bdc2p d2p 0 v = 0.5 - (v(b2p)-v(b2n))/2
 bdc2n d2n 0 v = 0.5 + (v(b2p)-v(b2n))/2
 lb2p d2p s2p 1e12
 lb2n d2n s2n 1e12
+
 bcm2 c2 0 v = v(xota2.vbr) + 5*((v(o2p)+v(o2n))/2 - {vcm})
 lcm2 c2 xota2.cmfb 1e12
-
-* The kit gives a conducting nfet_03v3_nvt negative channel noise (-0.08 of
-* 4kT gds at tt), so each native that conducts here gets 4kT gds of its
-* operating point added in parallel: r1 is set to 1/gds before each noise
-* run, and its short-circuit noise current is copied across the switch.
-.subckt native_noise a b
-r1 n 0 1k
-v1 n 0 0
-f1 a b v1 1
-.ends native_noise
 
 .nodeset v(o1p)=0.9 v(o1n)=0.9 v(o2p)=0.9 v(o2n)=0.9 v(xota1.cmfb)=0.75
 
