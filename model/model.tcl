@@ -10,13 +10,7 @@ namespace eval model {
     variable root [file dirname $::model_folder]
     variable boltzmann 1.380649e-23
     variable full_scale 0.8
-    variable modes {fast 0 economy 1}
     variable periods {fast 100 economy 400}
-
-    # Input capacitance of each OTA's pair, which only enters the feedback
-    # factor of the leakage term: design values of the cells (the NMOS pair
-    # of OTA1 and OTA2's Cgg at ss_hot)
-    variable input_capacitance {ota1 0.8e-12 ota2 0.68e-12}
 
     # One unit of each quantiser's input at its comparators, in volts: the
     # adders' x plates over all the capacitance on a comparator input
@@ -41,12 +35,6 @@ proc model::characterise {} {
     file delete [file join [blocks::folder] caps.txt]
     blocks::run [file join $root bench capratio.sp]
     set caps [mash::read_caps [file join [blocks::folder] caps.txt]]
-    foreach {mode eco} $model::modes {
-        foreach ota {ota1 ota2} {
-            set run [blocks::run [file join $root bench ${ota}_ac.sp] [list eco $eco] _$mode]
-            dict set figures ${ota}_gain_db_$mode [model::figure $run dc_gain_db]
-        }
-    }
     foreach deck [lsort [glob -directory [file join $folder decks] *.sp]] {
         set figures [dict merge $figures [blocks::run $deck]]
     }
@@ -62,7 +50,6 @@ proc model::mean {a b} {
 proc model::parameters {caps figures mode {noise 1}} {
     variable boltzmann
     variable full_scale
-    variable input_capacitance
     variable quantiser_unit
 
     foreach name {s1 fbp fbe fbo i1 x2 v2 da db h i2} {
@@ -81,10 +68,10 @@ proc model::parameters {caps figures mode {noise 1}} {
     }
 
     # finite gain: charge conservation on the summing node gives
-    # v[n+1] (1 + 1/(A beta)) = v[n] (1 + 1/A) + transfer
-    set beta1 [expr {$c(i1) / ($c(i1) + $c(s1) + $c(fbp) + $c(fbe) + [dict get $input_capacitance ota1])}]
-    set beta2 [expr {$c(i2) / ($c(i2) + $c(x2) + $c(v2) + $c(da) + $c(db) + $c(h) + [dict get $input_capacitance ota2])}]
-    foreach {stage beta} [list 1 $beta1 2 $beta2] {
+    # v[n+1] (1 + 1/(A beta)) = v[n] (1 + 1/A) + transfer, with the feedback
+    # factor of the integrating phase that the noise deck measures
+    foreach stage {1 2} {
+        set beta [model::figure $figures ota${stage}_beta]
         set gain [expr {10.0 ** ([model::figure $figures ota${stage}_gain_db_$mode] / 20.0)}]
         set shortfall [expr {1.0 + 1.0 / ($gain * $beta)}]
         lappend lines pole$stage [expr {(1.0 + 1.0 / $gain) / $shortfall}] gain$stage [expr {1.0 / $shortfall}]
@@ -107,14 +94,15 @@ proc model::parameters {caps figures mode {noise 1}} {
     lappend lines input_offset [expr {$offset / $full_scale}]
 
     # Noise per cycle, differential: kT/C of every capacitor that samples
-    # in ph1, and the OTA's own and its switches' noise sampled at the end
-    # of ph2, from .noise of its integrating phase. An estimate, since
-    # ngspice has no periodic noise analysis.
+    # in ph1, and the noise of the OTA and its switches that the integrating
+    # capacitor keeps at the end of ph2, from .noise of the integrating
+    # phase. An estimate, since ngspice has no periodic noise analysis.
+    # Stage 1's is referred to the input through a1, stage 2's stays on v2.
     set kt [expr {$boltzmann * ([blocks::environment SIGNOFF_TEMP] + 273.15)}]
     set sampled1 [expr {2.0 * $kt * ($c(s1) + $c(fbp) + $c(fbe)) / ($c(s1) ** 2)}]
-    set ota1 [expr {(1e-6 * [model::figure $figures ota1_noise_uv_$mode] / $ratio(a1)) ** 2}]
+    set ota1 [expr {(1e-6 * [model::figure $figures ota1_noise_ci_uv_$mode] / $ratio(a1)) ** 2}]
     set sampled2 [expr {2.0 * $kt * ($c(x2) + $c(v2)) / ($c(i2) ** 2)}]
-    set ota2 [expr {(1e-6 * [model::figure $figures ota2_noise_uv_$mode]) ** 2}]
+    set ota2 [expr {(1e-6 * [model::figure $figures ota2_noise_ci_uv_$mode]) ** 2}]
     if {$noise} {
         lappend lines noise_x [expr {sqrt($sampled1 + $ota1) / $full_scale}]
         lappend lines noise_v2 [expr {sqrt($sampled2 + $ota2) / $full_scale}]
