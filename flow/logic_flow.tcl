@@ -32,10 +32,12 @@ proc fail {message} {
 if {![info exists env(FLOW_HOME)] || ![file isdirectory $env(FLOW_HOME)]} {
     fail "FLOW_HOME does not name the OpenROAD-flow-scripts flow folder"
 }
-foreach folder [list $env(FLOW_HOME) $root] {
-    if {[string first "$folder/" "$work/"] == 0} {
-        fail "the work folder $work lies inside $folder"
-    }
+# the flow's own folder and the sources stay clean; the tree's build/ is a run folder
+proc inside {path folder} {
+    return [expr {[string first "[file normalize $folder]/" "$path/"] == 0}]
+}
+if {[inside $work $env(FLOW_HOME)] || ([inside $work $root] && ![inside $work [file join $root build]])} {
+    fail "the work folder $work lies inside $env(FLOW_HOME) or the sources"
 }
 
 # design configuration
