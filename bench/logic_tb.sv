@@ -5,7 +5,6 @@
 // overload reset from the same codes, plainly and without the RTL.
 module logic_tb;
 
-    localparam real PERIOD = 100.0;
     localparam int FULL_SCALE = 4096;
     localparam int LENGTH = 16;
     localparam int SPAN = 3 * LENGTH - 2;
@@ -13,6 +12,8 @@ module logic_tb;
     localparam int SETTLE_CYCLES = 48;
     localparam int MAX_SAMPLES = 16384;
 
+    // fast mode at 10 MHz, economy at 2.5 MHz
+    real half_period = 50.0;
     logic clk = 1'b0;
     logic reset_n;
     real x = 0.0;
@@ -35,7 +36,7 @@ module logic_tb;
         .over_range(over_range)
     );
 
-    always #(PERIOD / 2) clk = ~clk;
+    always #(half_period) clk = ~clk;
 
     // sinc3 taps: a box of 16 convolved with itself twice
     integer taps [0:SPAN-1];
@@ -242,6 +243,8 @@ module logic_tb;
         end
     endtask
 
+    integer pulses;
+
     // a measured parameter file for the model, else the ideal loop
     string params;
 
@@ -285,9 +288,30 @@ module logic_tb;
         join
         dc(0.0, 400);
 
+        // single overload pulses at every phase of the decimation, each
+        // followed by in-range words, so the end of the flag's window shows
+        for (int phase = 0; phase < LENGTH; phase++) begin
+            pulses = pulses_positive + pulses_negative;
+            x = phase % 2 ? -1.5 : 1.5;
+            while (pulses_positive + pulses_negative == pulses) @(posedge clk);
+            x = 0.2;
+            cycles(100 + phase);
+        end
+
         // a sine that crosses full scale now and then
         sine(1.1, 320, 960);
         dc(0.1, 400);
+
+        // economy mode, with an overload of each sign
+        @(posedge clk);
+        half_period = 200.0;
+        dc(-0.4, 400);
+        x = 1.2;
+        cycles(100);
+        x = -1.2;
+        cycles(100);
+        sine(0.7, 128, 512);
+        dc(0.6, 400);
 
         if (pulses_positive == 0 || pulses_negative == 0) begin
             $display("logic_tb: the overload reset fired %0d times positive and %0d negative",

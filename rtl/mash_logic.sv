@@ -86,7 +86,7 @@ module mash_logic #(
         .reset        (reset),
         .sample       (sample),
         .sample_valid (previous_loaded),
-        .disturbed    (quiet != SETTLE_CYCLES),
+        .disturbed    (modulator_reset || quiet != SETTLE_CYCLES),
         .word         (word),
         .word_valid   (word_valid),
         .over_range   (over_range)
