@@ -2,13 +2,11 @@
 # routing violations. Usage: tclsh flow/logic_flow.tcl ?work_folder?
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set pdk_lib [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib]
 
 # work folder: an argument, $SIGNOFF_DIR, or a scratch folder removed at the end
 set scratch 0
 if {[llength $argv] > 0} {
     set work [file normalize [lindex $argv 0]]
-    file mkdir $work
 } elseif {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
     set work [file normalize $env(SIGNOFF_DIR)]
 } else {
@@ -29,9 +27,13 @@ proc fail {message} {
     finish 1
 }
 
-if {![info exists env(FLOW_HOME)] || ![file isdirectory $env(FLOW_HOME)]} {
-    fail "FLOW_HOME does not name the OpenROAD-flow-scripts flow folder"
+foreach variable {FLOW_HOME PDK_ROOT} {
+    if {![info exists env($variable)] || ![file isdirectory $env($variable)]} {
+        fail "$variable does not name a folder"
+    }
 }
+set pdk_lib [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib]
+
 # the flow's own folder and the sources stay clean; the tree's build/ is a run folder
 proc inside {path folder} {
     return [expr {[string first "[file normalize $folder]/" "$path/"] == 0}]
@@ -39,6 +41,7 @@ proc inside {path folder} {
 if {[inside $work $env(FLOW_HOME)] || ([inside $work $root] && ![inside $work [file join $root build]])} {
     fail "the work folder $work lies inside $env(FLOW_HOME) or the sources"
 }
+file mkdir $work
 
 # design configuration
 set config [file join $work config.mk]
