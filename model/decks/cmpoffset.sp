@@ -3,7 +3,6 @@
 .param period=100n
 .param input1=0 input2=0 input3=0 input4=0 input5=0 input6=0
 .include circuit/comparator.spice
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 vdd vdd 0 {vdd}
 vcm vcm 0 {vcm}

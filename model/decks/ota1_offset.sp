@@ -1,4 +1,4 @@
-* input-referred offset of OTA1, both modes
+* input-referred offset and open-loop DC gain of OTA1, both modes
 
 .param eco=0
 .param iref_dc = {eco ? 5u : 20u}
@@ -24,6 +24,13 @@ lfbn outn inp 1e12
 bcm c1 0 v = v(xota1.vbr) + 5*((v(outp)+v(outn))/2 - {vcm})
 lcm c1 xota1.cmfb 1e12
 
+* the gain: a differential signal through 1 F, open at DC
+vsig sig 0 dc 0 ac 1
+bsigp sigp 0 v = 0.5*v(sig)
+bsign sign 0 v = -0.5*v(sig)
+csigp sigp inp 1
+csign sign inn 1
+
 .nodeset v(outp)=0.9 v(outn)=0.9 v(xota1.cmfb)=0.75
 
 .control
@@ -31,11 +38,17 @@ set num_threads=1
 op
 let mv = 1e3*(v(inp) - v(inn))
 echo "ota1_offset_mv_fast = $&mv"
+ac lin 1 10 10
+let gain = mean(db((v(outp)-v(outn))/(v(inp)-v(inn))))
+echo "ota1_gain_db_fast = $&gain"
 alterparam eco=1
 reset
 op
 let mv = 1e3*(v(inp) - v(inn))
 echo "ota1_offset_mv_economy = $&mv"
+ac lin 1 10 10
+let gain = mean(db((v(outp)-v(outn))/(v(inp)-v(inn))))
+echo "ota1_gain_db_economy = $&gain"
 rusage time
 .endc
 .end

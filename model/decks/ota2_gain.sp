@@ -1,8 +1,7 @@
-* open-loop DC gain of OTA1 and OTA2, both modes, with DC feedback
+* open-loop DC gain of OTA2, both modes, with DC feedback
 
 .param eco=0
 .param iref_dc = {eco ? 5u : 20u}
-.include circuit/ota1.spice
 .include circuit/ota2.spice
 
 vdd vdd 0 {vdd}
@@ -13,22 +12,8 @@ vsig sig 0 dc 0 ac 1
 
 * A mismatch sample's offset would drive an open-loop OTA into a rail, so
 * each output returns to the opposite input through 1e12 H, a short at DC
-* and open at 10 Hz, around the input common mode of the pair. The input
-* takes the signal through 1 F.
-iref1 vdd iref1 {iref_dc}
-x1 vdd 0 p1 n1 o1p o1n iref1 vcm ph1 ph2 ota1
-bf1p f1p 0 v = {vcm} - 0.5*(v(o1p)-v(o1n))
-bf1n f1n 0 v = {vcm} + 0.5*(v(o1p)-v(o1n))
-lf1p f1p p1 1e12
-lf1n f1n n1 1e12
-bs1p s1p 0 v = 0.5*v(sig)
-bs1n s1n 0 v = -0.5*v(sig)
-cs1p s1p p1 1
-cs1n s1n n1 1
-bcm1 c1 0 v = v(x1.vbr) + 5*((v(o1p)+v(o1n))/2 - {vcm})
-lcm1 c1 x1.cmfb 1e12
-
-* OTA2's PMOS pair sits at 0.5 V
+* and open at 10 Hz, around the 0.5 V input common mode of the PMOS pair.
+* The input takes the signal through 1 F.
 iref2 vdd iref2 {iref_dc}
 x2 vdd 0 p2 n2 o2p o2n iref2 vcm ph1 ph2 ota2
 bf2p f2p 0 v = 0.5 - 0.5*(v(o2p)-v(o2n))
@@ -42,24 +27,20 @@ cs2n s2n n2 1
 bcm2 c2 0 v = v(x2.vbr) + 5*((v(o2p)+v(o2n))/2 - {vcm})
 lcm2 c2 x2.cmfb 1e12
 
-.nodeset v(o1p)=0.9 v(o1n)=0.9 v(o2p)=0.9 v(o2n)=0.9 v(x1.cmfb)=0.75 v(x2.cmfb)=0.75
+.nodeset v(o2p)=0.9 v(o2n)=0.9 v(x2.cmfb)=0.75
 
 .control
 set num_threads=1
-save o1p o1n p1 n1 o2p o2n p2 n2
+save o2p o2n p2 n2
 op
 ac lin 1 10 10
-let g1 = mean(db((v(o1p)-v(o1n))/(v(p1)-v(n1))))
 let g2 = mean(db((v(o2p)-v(o2n))/(v(p2)-v(n2))))
-echo "ota1_gain_db_fast = $&g1"
 echo "ota2_gain_db_fast = $&g2"
 alterparam eco=1
 reset
 op
 ac lin 1 10 10
-let g1 = mean(db((v(o1p)-v(o1n))/(v(p1)-v(n1))))
 let g2 = mean(db((v(o2p)-v(o2n))/(v(p2)-v(n2))))
-echo "ota1_gain_db_economy = $&g1"
 echo "ota2_gain_db_economy = $&g2"
 rusage time
 .endc
