@@ -72,21 +72,23 @@ proc records::overload {caps figures} {
             set back [expr {$level > 0 ? 0.5 : -0.5}]
             set inputs [concat [lrepeat 96 $back] [lrepeat 200 $level] [lrepeat 300 $back]]
             lassign [model::simulate $parameters $mode $inputs overload] codes resets cycles
-            set late 0
+            # resets that start after the overload has ended, in cycles after its end
+            set late {}
             foreach cycle $cycles {
-                if {$cycle > 296 + 2} {
-                    incr late
+                if {$cycle > 296} {
+                    lappend late [expr {$cycle - 296}]
                 }
             }
             set reading [mash::dc_level [mash::recombine [lrange $codes 296 end]] 96]
-            lappend rows [format "%-8s %5.2f %3d %3d %9.5f" $mode $level $resets $late $reading]
+            lappend rows [format "%-8s %5.2f %3d %9.5f %s" $mode $level $resets $reading [expr {[llength $late] ? [join $late ,] : "none"}]]
             set case ${mode}_[expr {$level > 0 ? "pos" : "neg"}][string map {. _} [expr {abs($level)}]]
             model::print overload_resets_$case $resets
-            model::print late_resets_$case $late
+            model::print late_resets_$case [llength $late]
+            model::print last_reset_after_${case}_cycles [expr {[llength $late] ? [lindex $late end] : 0}]
             model::print recovery_error_${case}_pct_fs [expr {100.0 * ($reading - $back)}]
         }
     }
-    records::table overload.txt "mode overload_FS resets resets_after_overload reading_after_FS" $rows
+    records::table overload.txt "mode overload_FS resets reading_after_FS cycles_after_the_overload_at_which_a_reset_started" $rows
 }
 
 # Economy mode on the DC step of the gain row, against fast mode
