@@ -27,14 +27,18 @@ First review
      - Quantiser 2 has five levels from four comparators, and DAC 2 is two
        three-level halves.
      - Built in transistors and exercised by ``sine``, ``dcstep`` and the
-       0.9 FS sine of ``ota1_settle``. The model's amplitude and DC sweeps
-       with comparator offsets are not built yet.
+       0.9 FS sine of ``ota1_settle``. The model's records (``make records``,
+       ``doc/records.rst``): no reset in any sine up to 0 dBFS at three
+       frequencies, nor in a DC sweep to 0.98 FS with the offsets of eight
+       mismatch samples, in either mode.
    * - R2
      - The noise budget counted each feedback capacitor once, so the stretch
        goal was missed by design.
      - serious
      - a2 = 3/2, C_fb = 4/3 C_s1, C_s1 = 1.8 pF.
-     - Not built yet: the model's noise estimate from ``.noise`` per branch.
+     - The model's noise per cycle, from kT/C of the sampling capacitors
+       and ``.noise`` of each OTA in its integrating phase, at every corner
+       and sample of ``sndr_fast`` and ``sndr_economy``.
    * - R3
      - The ratio equalities named C_x2, which moves nothing, instead of
        C_dac2/C_I2 with C_s1/C_fb and C_v2/C_dac2.
@@ -43,14 +47,15 @@ First review
        C_v2/C_dac2 = d/a1, (C_I2 + C_h)/C_I2 = p.
      - ``capratio`` prints every ratio with eight mismatch samples, and the
        rows ``fb_trio_match``, ``fb_s1_match``, ``dac2_i2_match`` and
-       ``cap_ratio`` hold them. The extracted array and the model are not
-       built yet.
+       ``cap_ratio`` hold them on the extracted array, and the model takes
+       its coefficients from the same charge measurement.
    * - R4
      - OTA2's phase-1 load (about 5.5 pF per side) was not budgeted.
      - serious
      - OTA2 is sized for that load and ends near OTA1's bias.
-     - ``ota2_settle`` measures the residual of v2 at the end of ph1 in the
-       whole circuit (row ``ota2_ph1_settling``).
+     - ``ota1_settle`` measures the residual of v2 at the end of ph1 in the
+       whole circuit (row ``ota2_ph1_settling``), and the model takes the
+       residual of its own settling deck (``settle2``).
    * - R5
      - LVT transmission gates do not conduct between about 0.74 and 0.96 V at
        ss_cold and 1.62 V.
@@ -77,8 +82,9 @@ First review
      - ``rst`` shorts the two input-side plates together and the two
        output-side plates together.
      - ``reset_release`` at ss_cold (rows ``reset_common_mode``,
-       ``reset_empties_v1``, ``reset_empties_v2``). The model's overload case
-       is not built yet.
+       ``reset_empties_v1``, ``reset_empties_v2``). The model's overload
+       record: overloads of 1.2 and 1.5 FS of both signs set off resets and
+       the loop reads the returned level within 0.015% FS.
    * - R9
      - The CI run did not fit its time.
      - serious
@@ -314,3 +320,43 @@ Review of the changed plan
        Planted, the fault moved v2's common mode by less than 1 mV and the
        summing nodes' by 18 mV a cycle, so ``v2_common_mode`` does not catch
        it; no row holds it yet.
+
+Found while building the model
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The plan takes each OTA's gain from ``ota1_ac`` and ``ota2_ac``.
+       Those fixtures are open at DC, so under a mismatch sample the offset
+       drives the outputs into a rail, and OTA2 read 28.8 to 34.6 dB in half
+       of the samples at tt, which took the model's SNDR to 32 dB.
+     - serious
+     - The model's gains come from fixtures that return each output to the
+       opposite input through 1e12 H (``ota1_offset``, ``ota2_gain``).
+     - ``sndr_fast`` and ``sndr_economy`` with eight samples at four
+       corners.
+   * - E2
+     - The plan takes the noise from ``.noise`` of each OTA. Its output
+       noise in the integrating phase holds the OTA's input noise on the
+       summing node too, which the integrating capacitor does not keep
+       (115 against 53.6 uV at tt), so the input-referred noise per cycle
+       was overstated by about 6 dB at tt.
+     - minor
+     - The model takes the noise across C_I1 and C_I2.
+     - The noise deck prints both; the SNDR rows.
+   * - E3
+     - The plan's budget of OTA2 for ph1 (0.1% at the end of ph1) is read
+       as 0.17% at ff_hot by the model's settling deck, which holds the
+       slowest timing at every corner, against 0.034% in the whole circuit.
+     - minor
+     - None in the circuit. The model takes the pessimistic figure, which
+       costs well under 0.7 dB.
+     - ``ota2_ph1_settling`` in the whole circuit, the SNDR rows.

@@ -439,6 +439,83 @@ nan read as a zero code
    extracted OTA with KLU it made the operating point fail, so it was
    dropped.
 
+Model
+-----
+
+Model parameters not read in Icarus
+   The first DC step of the model with measured parameters read +0.264 FS
+   for an input of -0.5 FS. The parameter task compared a string variable in
+   a ``case`` statement, which this Icarus runs with "%cmp/u operand width
+   mismatch" errors, so no parameter was set as written. Names are now read
+   into a plain vector and compared with ``==``, and an unknown name stops the
+   run. The ideal and the measured model then read -0.49997 and -0.49857 FS.
+ngspice errors never failed a block run
+   The log scan looked for ``Error\b``, and in a Tcl regular expression
+   ``\b`` is a backspace, so no ngspice error line ever matched. It is now
+   ``\y``. With it, a failed measure in ``ota2_ac`` (the booster's unity
+   crossing under a mismatch sample) stopped the model run, which is how the
+   next entry came out.
+OTA gains of 29 to 62 dB under mismatch
+   The model first took each OTA's gain from ``ota1_ac`` and ``ota2_ac``.
+   Their fixtures are open at DC, so a mismatch sample's offset drives the
+   outputs into a rail: at tt OTA2 read 28.8 to 34.6 dB and OTA1 48.0 to
+   62.7 dB in four of eight samples, against 80.1 and 72.1 dB nominal, and
+   the SNDR fell to 32 dB. The model's gains now come from fixtures whose
+   outputs return to the opposite inputs through 1e12 H (a short at DC,
+   open at 10 Hz), ``ota1_offset`` and ``ota2_gain``. The sign-off rows of
+   ``ota1_ac`` and ``ota2_ac`` run without mismatch and are not affected.
+A false operating point of the first gain fixture
+   The first DC-fed fixture held OTA1's summing nodes with a behavioural
+   source that followed the outputs. At ss_cold, sample 6, economy mode, the
+   operating point put both outputs at 0.13 V, the CMFB control node at
+   -4.8 V and vbr at -0.92 V, and the gain read 36.5 dB. The servo had
+   driven the control node below ground, which turned on a CMFB switch and
+   pulled vbr down. A clamp on the servo, a nodeset of the bias nodes, other
+   stepping options and a second instance did not help. The inductor-fed
+   offset fixture found the right solution at all 32 runs, so OTA1's gain is
+   now taken there (71.4 dB for that sample).
+Stale layouts in the working tree
+   In the first model runs at the four corners OTA1's settling deck failed
+   its operating-point check at every ss_cold run and read a residual of
+   0.7% at ss_cold and 4.4e-4 at ff_hot. The GDS in ``build/layout`` was an
+   older drawing than the scripts. Rebuilt, the same decks read 9.2e-6 and
+   -2.2e-6. ``make spectrum`` and ``make records`` now depend on
+   ``make layout``, and CI always draws from the scripts.
+Output noise overstated the noise that the integrator keeps
+   The noise estimate first took each OTA's differential output noise in
+   its integrating phase, 115 uV rms at tt in fast mode for OTA1. The OTA's
+   own input noise sits on the summing node as well, so the output shows it
+   but the integrating capacitor does not keep it: across C_I1 the noise is
+   53.6 uV. The model takes the noise across C_I1 and C_I2.
+Native switches with negative noise
+   The kit gives a conducting ``nfet_03v3_nvt`` channel noise of -0.08 of
+   4kT gds at tt, as the tool notes report for the 5 V device, so the
+   switches on the summing nodes took noise away. Each conducting native in
+   the noise deck gets 4kT gds of its operating point added in parallel by a
+   resistor set to 1/gds, whose noise current is copied across the switch.
+   The switches then give 12.4% of OTA1's kept noise.
+OTA2's phase-1 residual in the block deck
+   The model's settling deck reads OTA2's phase-1 residual as 0.17% at
+   ff_hot (0.14 to 0.18% with mismatch), against the 0.1% that every
+   capacitor sampling v2 needs and against 0.034% in the whole circuit at
+   the same corner. The deck holds the ss_cold delays and the shortest ph1
+   at every corner and feeds OTA2 from a 20 uA bench reference, so it is
+   pessimistic at the fast corner. The model takes it as measured, which by
+   the plan's sensitivity table costs well under 0.7 dB.
+
+Logic
+-----
+
+Unknown outputs counted where there were none
+   The reset test read 12394 unknown bits with every output known, because
+   in this Icarus ``$isunknown`` of a concatenation returns 1. The bench now
+   reduces the outputs by XOR and compares the result with ``1'bx``.
+An in-range word loaded during a reset was not flagged
+   A sweep of single overload pulses over the decimation phase found a word
+   that was loaded on the edge where ``modulator_reset`` was already high,
+   which the RTL did not flag, because its counter saw the pulse only from
+   the next edge. ``modulator_reset`` itself now counts as a disturbance.
+
 Layout
 ------
 

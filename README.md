@@ -31,8 +31,14 @@ reset), `dacdrv` (three-level DAC decoder, four instances) and the top
 `layout/` from the PDK's device generators (`make layout` writes the GDS to
 `build/layout/`), and every whole-circuit bench simulates its extracted
 netlist. How it works and why it is sized as it is: `doc/design.md`. The
-review of the plan: `doc/design_review.rst`. Failures met on the way:
-`doc/failures.rst`. Crossed corners: `doc/crossed_corners.rst`.
+behavioural model (`model/`) is real-number SystemVerilog that takes its
+parameters from short block simulations at the run's corner and mismatch
+sample, and the cancellation logic (`rtl/`) is synthesisable
+SystemVerilog, taken through the OpenROAD flow on sky130hd by
+`flow/logic_flow.tcl`. The datasheet is `doc/datasheet.md`. The review of
+the plan: `doc/design_review.rst`. Failures met on the way:
+`doc/failures.rst`. Crossed corners: `doc/crossed_corners.rst`. The model's
+long records: `doc/records.rst`.
 
 | drawn cell | size | devices | picture |
 |---|---|---|---|
@@ -55,6 +61,22 @@ review of the plan: `doc/design_review.rst`. Failures met on the way:
 
 Codes are valid from 15 ns after `clk` falls to the next fall, and the logic
 registers them on the rising edge.
+
+## Ports of `mash_logic`
+
+| port | direction | width | function |
+|---|---|---|---|
+| `clk` | in | 1 | the modulator's clock, rising edge |
+| `reset_n` | in | 1 | logic reset, active low, asserted asynchronously, released through a two-stage synchroniser |
+| `y1_0`, `y1_1`, `y2_0` to `y2_3` | in | 1 each | the modulator's codes |
+| `modulator_reset` | out | 1 | to `rst` of `mash`: high for 2 cycles after 12 equal y2 codes of +2 or -2 in a row, and while the logic is in reset |
+| `word` | out | 17, signed | sinc3 of length 16 on y = y1 + 2 (y2 - y2[n-1]), decimated by 16, 4096 = 1 FS |
+| `word_valid` | out | 1 | high for one cycle after `word` is loaded |
+| `over_range` | out | 1 | loaded with `word`: the word lies beyond +-1 FS, or a reset of the loop or of the logic disturbed it |
+
+After reset `word` and `word_valid` are 0, `over_range` is 0 and
+`modulator_reset` is 1. The first code is registered on the third rising
+edge after `reset_n` rises.
 
 ## Results
 
@@ -153,8 +175,10 @@ decoders.
 ## Using it
 
 The project needs the sign-off command `signoff`, which is installed on the
-design machines with ngspice, Magic, the SKY130 PDK under `$PDK_ROOT`, and
-Tcl with tcllib. Only a run whose last line reads SIGNOFF PASS is signed off.
+design machines with ngspice, Magic, Icarus Verilog, Yosys, OpenROAD with
+its flow scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT`, and
+Tcl with tcllib. The datasheet's plots (`tclsh doc/plots.tcl`) need
+gnuplot (Debian's `gnuplot-nox`). Only a run whose last line reads SIGNOFF PASS is signed off.
 A run whose last line reads SIGNOFF OPEN has failures, every one of them
 listed in `signoff/pending` with its reason.
 
@@ -162,7 +186,9 @@ listed in `signoff/pending` with its reason.
 |---|---|
 | `make test` | the tests of the measurement code (`meas/`) |
 | `make layout` | draws `ota1` and `caparray` into `build/layout/` |
-| `make spectrum` | the whole circuit at the typical corner with a -6 dBFS sine, printing its SNDR |
+| `make spectrum` | the model at the typical corner, block simulations included, a -6 dBFS sine in both modes: SNDR and spectra (about a minute) |
+| `make spectrum-transistors` | the whole circuit in transistors at the typical corner with the same sine, 512 samples (about an hour) |
+| `make records` | the model's long records at the typical corner, outside CI (`doc/records.rst`) |
 | `make signoff` | `signoff run signoff/mash.toml`, every row at every corner (needs `make layout`) |
 | `make crossed` | each block's shortest bench at the crossed corners, outside CI |
 

@@ -233,3 +233,95 @@ and they left 0.32 to 0.36% of v2 at ss_cold and ff_hot. The array now
 shields the C_I2 buses and fences the C_I2 rows with dummy rows, and the
 residual is at most 0.079% (ss_cold). The rest is OTA2's own tail at the end
 of ph1.
+
+## Behavioural model
+
+`model/mash_model.sv` runs the loop once a clock period in real numbers.
+At each fall of `clk` it reads x, forms q1 = x + v1/a1 and
+q2 = d (q1 - y1) + p v2/a2 with the adders' nominal weights, decides both
+quantisers against their thresholds plus their comparators' offsets, and
+updates the integrators with the plan's equations:
+
+    v1[n+1] = v1[n] + a1 (x - y1) - c_fbp v2[n] + c_fbe|c_fbo v2[n-1]
+    v2[n+1] = v2[n] + h v2[n] + b_x2 (x - y1) + b_v2 v1[n] - b_dac2a ya - b_dac2b yb
+
+Each coefficient is the charge that `capratio` measures for one capacitor
+over that of its integrating capacitor, on the extracted array with the
+sample's mismatch, averaged over the two sides. y2 is the sum of the two
+DAC-2 halves ya and yb, so a mismatch between the halves shows as it does
+in the circuit. The non-ideal parts enter as follows.
+
+| parameter | enters the loop as | block run |
+|---|---|---|
+| OTA gain A, feedback factor beta | v <- pole v + gain (transfer), with gain = 1/(1 + 1/(A beta)) and pole = (1 + 1/A) gain | `ota1_offset`, `ota2_gain` (A), `noise` (beta) |
+| settling residuals | each update delivers (1 - r) of its step; the capacitors that sample v2 see (1 - r) v2 | `settle1`, `settle2` |
+| comparator offsets | added to each threshold, over the quantiser's unit at the comparator (103 mV and 135 mV, from the adder capacitors) | `cmpoffset` |
+| input offset | OTA1's offset times (C_s1 + C_fbp + C_fbe)/C_s1, added to x | `ota1_offset` |
+| noise | a seeded Gaussian a cycle on x (kT/C of C_s1, C_fbp and C_fbe in ph1, and OTA1's noise across C_I1 over a1) and on v2 (kT/C of C_x2 and C_v2, and OTA2's noise across C_I2) | `noise` |
+
+Every block deck lies in `model/decks/` and runs through the run's own
+header and netlist, so the model sees the corner, the sample and the
+extracted core that the rows name. Economy mode takes its own gains,
+residuals and noise from the same decks with the references quartered.
+The noise is an estimate: ngspice has no periodic noise analysis, so the
+decks integrate `.noise` of each OTA in its integrating phase, and the
+kT/C terms are computed from the measured capacitors at the corner's
+temperature.
+
+The model bench (`model`) characterises the blocks, writes both modes'
+parameters, runs the model on a -6 dBFS sine in bin 57 of 4096 after 96
+settling cycles, and reads the SNDR over bins 2 to 128 with a Hann window.
+A run at one corner and sample takes about 25 s, of which the block
+simulations are 3 to 8 s of ngspice analysis. `dcstep` runs the same block
+decks on its own and feeds the noiseless model the transistors' step, so
+`model_error_pct_fs` compares two readings of the same record.
+
+The long records run outside CI (`make records`, `doc/records.rst`): SNDR
+against amplitude to 0 dBFS at three frequencies, a DC sweep to 0.98 FS
+with the offsets of eight mismatch samples, overloads of 1.2 and 1.5 FS
+with recovery through the reset, and the economy-mode DC step.
+
+## Cancellation logic
+
+The logic in `rtl/` (`mash_logic` with its sinc3 decimator, overload
+detector and reset synchroniser) registers the six code bits on the rising
+edge of `clk`, where they have been valid since 15 ns after the previous
+fall, and forms y = y1 + 2 (y2 - y2[n-1]) in five signed bits. A sinc3 of
+length 16 (integrators at the input rate, differentiators after the
+decimation by 16) gives a 17-bit word in which 4096 is 1 FS, so a DC input
+of 0.5 FS reads 2048. The integrators wrap in two's complement, which the
+differentiators undo.
+
+The overload detector counts equal y2 codes of +2 or -2. After 12 in a row
+it raises `modulator_reset`, which drives the modulator's `rst`, for exactly
+two cycles, and the codes registered during the pulse are not counted, so
+the count starts again after it. Only inputs beyond full scale do this,
+because the second integrator's own pole at 1.977 takes any state beyond
+the quantiser's reach away. `over_range` is loaded with each word and is
+high when the word lies beyond +-1 FS, or when `modulator_reset` was high at
+any of the 48 edges before the word was loaded. The sinc3 spans 46 samples,
+so the flag covers every word that a reset or the logic's own reset
+disturbed.
+
+`reset_n` asserts asynchronously, so every output is known without a
+running clock, and releases through a two-stage synchroniser. While it is
+low `modulator_reset` is high, so the loop starts empty. The first code is
+registered on the third rising edge with `reset_n` high.
+
+| port | direction | width | function |
+|---|---|---|---|
+| `clk` | in | 1 | modulator clock, 10 MHz or 2.5 MHz, rising edge |
+| `reset_n` | in | 1 | logic reset, active low, asynchronous assertion |
+| `y1_0`, `y1_1`, `y2_0` to `y2_3` | in | 1 each | the modulator's codes |
+| `modulator_reset` | out | 1 | to the modulator's `rst` |
+| `word` | out | 17, signed | sinc3 output, 4096 = 1 FS |
+| `word_valid` | out | 1 | high for one cycle after `word` is loaded, every 16 cycles |
+| `over_range` | out | 1 | loaded with `word`, see above |
+
+The testbench `bench/logic_tb.sv` drives the modulator model with DC
+levels, a sine and overloads of both signs, feeds the model's codes to the
+logic and the logic's `modulator_reset` back to the model, and checks every
+word, flag and reset pulse against a reference that it computes itself
+from the same codes. `flow/logic_flow.tcl` takes the RTL through the
+OpenROAD flow scripts on sky130hd with a 100 ns clock and both Liberty
+corners, with a 5% derate.
