@@ -157,6 +157,19 @@ proc mash::worst {values} {
     return $worst
 }
 
+# DFT of a record under a periodic Hann window
+proc mash::hann_dft {samples} {
+    set count [llength $samples]
+    set pi [expr {acos(-1)}]
+    set windowed {}
+    set n 0
+    foreach value $samples {
+        lappend windowed [expr {$value * 0.5 * (1.0 - cos(2.0 * $pi * $n / $count))}]
+        incr n
+    }
+    return [::math::fourier::dft $windowed]
+}
+
 # SNDR in dB of a coherent sine at bin `signal` over bins 2 .. band, with a
 # periodic Hann window. The window spreads a coherent tone over the bin and
 # its two neighbours, and DC over bins 0 and 1, so those are left out.
@@ -168,14 +181,7 @@ proc mash::sndr_db {samples signal band} {
     if {$signal < 3 || $signal > $band - 2 || $band >= $count / 2} {
         error "signal bin $signal does not lie inside the band 3 .. [expr {$band - 2}]"
     }
-    set pi [expr {acos(-1)}]
-    set windowed {}
-    set n 0
-    foreach value $samples {
-        lappend windowed [expr {$value * 0.5 * (1.0 - cos(2.0 * $pi * $n / $count))}]
-        incr n
-    }
-    set spectrum [::math::fourier::dft $windowed]
+    set spectrum [mash::hann_dft $samples]
 
     set signal_power 0.0
     set noise_power 0.0
@@ -205,14 +211,7 @@ proc mash::spectrum_db {samples} {
     if {$count < 64 || ($count & ($count - 1)) != 0} {
         error "a spectrum needs a power-of-two record of at least 64 samples, got $count"
     }
-    set pi [expr {acos(-1)}]
-    set windowed {}
-    set n 0
-    foreach value $samples {
-        lappend windowed [expr {$value * 0.5 * (1.0 - cos(2.0 * $pi * $n / $count))}]
-        incr n
-    }
-    set spectrum [::math::fourier::dft $windowed]
+    set spectrum [mash::hann_dft $samples]
 
     # a full-scale sine gives (count/4)^2 in its bin and a quarter of that
     # in each neighbour
