@@ -408,6 +408,37 @@ Where the latch flips come from
    0.5 ns too. These runs used the core of commit 196bc21 with the
    sign-off's start-up file, seven other simulations sharing the machine.
 
+The flip counter missed flips
+   ``run_prof/late.py`` counted a code change only while its strobe was
+   still above 0.99 V. With 2 ns steps the step that flips a latch often
+   holds the strobe's fall as well, so the code crosses after the strobe is
+   low: on a 31-cycle DC step at tt with 2 ns steps it found none of three
+   flips. A counter that takes every code change outside the 5 ns after a
+   strobe rises found the three. The statements above that 0.5 ns records
+   had no flip rest on the old counter. With the new one, the same 31-cycle
+   record at 0.5 ns and the full DC steps at ff_hot and ss_hot at 0.5 ns
+   with the second strobe variant below had none; the full sign-off records
+   at 0.5 ns were not recounted.
+
+Strobes ended early, to allow 2 ns steps
+   2 ns steps would cut the DC step's CPU by 37 to 45% (74.5 against 127 s
+   on 31 cycles at tt, 984 against 1559 s on the whole record at ff_hot).
+   Two clock-generator changes were tried so that no StrongARM sits
+   regenerated under the edges at the end of ph2. Ending both strobes when
+   clk rises, 7 ns before ph2 ends, still gave a flip at ff_hot in 31
+   cycles, in the middle of the DAC-2 window with the strobe high, where the
+   held StrongARM outputs rang by 50 mV from step to step and then jumped.
+   Ending each strobe when its DAC window opens gave no flip in 31 cycles,
+   but over whole records at 2 ns one event at ff_hot and two at ss_hot
+   (the NOR SR latches themselves flipped in the step that held the end of
+   ph2, with the StrongARMs precharged; the ss_hot gain read -3.1%) and one
+   in the tt sine. At 0.5 ns that variant read +0.20% gain at ff_hot
+   against +0.003%, because dac2 rises only 2.2 to 2.7 ns after stb2 there
+   and the strobe's end cut slow quantiser-2 decisions short. Both were
+   reverted, and every whole-circuit deck keeps 0.5 ns. Untried: latches
+   isolated from the decoders' kick at the end of ph2, and bench-only
+   breakpoints that force short steps around the end of ph2.
+
 Device bypass
    By default ngspice evaluates every transistor at every Newton iteration.
    With ``option bypass=1`` a transistor whose terminal voltages moved less
