@@ -80,25 +80,27 @@ edge after `reset_n` rises.
 
 ## Results
 
-The figures below come from one clean-clone CI run of commit b457324
-(`.ci/run` with an empty HOME on an 8-core machine: 65 passed, 0 failed,
-64 minutes), which ran `signoff run` on `caparray`, `mash` and `ota1`. The
-commits after it change only documents, deck comments and the project's own
-rows of `signoff/pending`; a second clean-clone CI run of commit f3eb6e5
-gave the same figures in 57 minutes and 4.23 core-hours. The whole-circuit benches simulate the extracted core
-(`ota1` and `caparray` from their layouts, with parasitic capacitance) and
-every other block from its schematic netlist with junction areas and
-estimated wire loads. `mash` ends SIGNOFF OPEN: every row on transistors is
-met at every corner it names, and what fails is the behavioural model and
-the logic, which are not built yet (`sndr_fast`, `sndr_economy`,
-`model_agreement`, `logic_*`, listed in `signoff/pending`). `caparray` and
-`ota1` end SIGNOFF PASS. ngspice devices are silent in transient, so the
-transistor SNDR is quantisation and distortion alone.
+The figures below come from one clean-clone CI run of commit 7e9df61
+(`.ci/run` with an empty HOME on an 8-core machine: 78 passed, 0 failed,
+77 minutes), which ran `signoff run` on `caparray`, `mash` and `ota1`. All
+three end SIGNOFF PASS. The whole-circuit benches simulate the extracted
+core (`ota1` and `caparray` from their layouts, with parasitic capacitance)
+and every other block from its schematic netlist with junction areas and
+estimated wire loads. The model's rows come from the behavioural model,
+whose parameters are block simulations of the same extracted core at the
+row's corner and mismatch sample. ngspice devices are silent in transient,
+so the transistor SNDR is quantisation and distortion alone; the model's
+SNDR includes an estimate of the noise. The datasheet, `doc/datasheet.md`,
+gives every row with its source.
 
 | row | figure | limit | where | status |
 |---|---|---|---|---|
+| sndr_fast | 63.9 dB (32 runs, 63.9 to 68.4), model | >= 60 dB | ss_hot, sample 8 | met |
+| sndr_economy | 64.4 dB (32 runs, 64.4 to 68.3), model | >= 60 dB | ff_hot, sample 1 | met |
+| sndr_fast_stretch | 66.2 dB, model | >= 66 dB | tt | met (stretch) |
 | sine_typical | 67.0 dB | >= 60 dB | tt | met |
 | gain | -0.089% (-0.089 to +0.089%) | +-0.5% | ss_hot, ff_hot | met |
+| model_agreement | -0.076% FS (-0.076 to -0.046) | +-0.3% FS | ff_hot | met |
 | offset | 4.03 mV (6 mismatch samples, -1.68 to 4.03) | +-6 mV | tt | met |
 | power_fast | 3.910 mW | <= 4 mW | tt | met |
 | power_economy | 1.065 mW | <= 1.3 mW | tt | met |
@@ -112,6 +114,9 @@ transistor SNDR is quantisation and distortion alone.
 | ota2_booster_stability | 63.9 deg | >= 45 deg | tt, economy | met |
 | vcmi_stability | 58.2 deg | >= 45 deg | ss_cold | met |
 | bias_startup | 0 us (current within 2% before the supply reaches 90%, both modes) | <= 10 us | all | met |
+| logic_bench, logic_reset | 0 mismatches, 0 unknown bits | 0 | Icarus | met |
+| logic_slack_slow, logic_slack_fast | 0.85 ns, 0.195 ns | >= 0 | routed, 5% derate | met |
+| logic_route | 0 violations | 0 | routed | met |
 
 The project's own rows:
 
@@ -131,46 +136,60 @@ The project's own rows:
 | reset_empties_v1, _v2 | 1.46 mV, 0.31 mV | <= 5 mV | ss_cold | met |
 | economy_conversion | -0.001% FS | +-0.3% FS | tt | met |
 
-The drawn cells pass their own configurations: `ota1` (DRC, LVS,
-extraction, `ota1_gain` on the extracted OTA alone) and `caparray` (DRC,
-LVS, extraction, `cap_ratio`, and the planted layout fault caught by LVS).
-Not run: mismatch in the `ota1` configuration (its note says so), the
-DC-step, offset, sine and power benches at the crossed corners, and every row of the behavioural
-model and the logic. Outside CI, the crossed corners (`make crossed`, schematic netlists) find
-OTA1's gain under 60 dB at three hot, 1.62 V crossings and OTA2's phase-1
-residual over 0.1% at five crossings; both are listed in `signoff/pending`
-and described in `doc/crossed_corners.rst`.
+Four planted faults were caught: one unit too many in C_h and C_I2's
+ratio (`cap_ratio` read +1.18%), one unit missing from C_fbe+ in both the
+netlist and the drawing (the model's `sndr_fast` fell to 43.2 dB), a C_s1
+unit drawn over a dummy (LVS of `caparray`), and the logic's y2 difference
+taken against the wrong delay (8939 mismatches in `logic_tb`). The drawn
+cells pass their own configurations (DRC, LVS, extraction and their locked
+row). Not run: mismatch in the `ota1` configuration (its note says so), the
+DC-step, offset, sine and power benches at the crossed corners, and noise
+in any transistor run. Outside CI, the crossed corners (`make crossed`,
+schematic netlists) find OTA1's gain under 60 dB at three hot, 1.62 V
+crossings and OTA2's phase-1 residual over 0.1% at five crossings; both are
+listed in `signoff/pending` and described in `doc/crossed_corners.rst`.
+The model's long records (`make records` on commit fb408e9) found no
+overload reset below full scale and a peak SNDR of 71.9 dB in fast mode
+(`doc/records.rst`).
 
 ### Cost
 
-CPU of each whole-circuit bench in the same run (ngspice's analysis time,
-with up to eight simulations sharing eight cores), against the plan's
-targets of about 3 s a cycle, 30 minutes for the longest run and 3
-core-hours for the sign-off run:
+CPU of each bench in the same run (ngspice's analysis time, with up to
+eight simulations sharing eight cores), against the plan's targets of
+about 3 s a cycle, 30 minutes for the longest run and 3 core-hours for the
+sign-off run:
 
 | bench | runs | cycles a run | CPU | per run |
 |---|---|---|---|---|
-| dcstep | 4 | 350 | 5564 s | 1391 s |
-| offset | 6 | 179 | 4523 s | 754 s |
-| sine | 1 | 553 | 3772 s | 3772 s |
-| power | 1 | 48 fast, 179 economy | 1915 s | 1915 s |
-| ota1_settle | 4 | 34 | 1305 s | 326 s |
-| reset_release | 1 | 60 | 243 s | 243 s |
-| every other bench, in all three configurations | 61 | | 82 s | under 5 s |
+| dcstep | 4 | 350 | 7425 s | 1856 s |
+| offset | 6 | 179 | 5559 s | 927 s |
+| sine | 1 | 553 | 4047 s | 4047 s |
+| power | 1 | 48 fast, 179 economy | 2084 s | 2084 s |
+| ota1_settle | 4 | 34 | 1181 s | 295 s |
+| reset_release | 1 | 60 | 265 s | 265 s |
+| model, and its planted fault | 33 and 32 | | 229 s and 194 s | about 7 s |
+| every other bench, in all three configurations | | | 71 s | under 5 s |
 
-The sign-off run took 4.83 core-hours (7.1 in the previous CI run) and CI's
-wall time was 64 minutes (108 before), set by the sine. The DC benches run
-at about 4 s a cycle and the sine at 6.8 s, so all three targets are still
-missed. Measured on the way: KLU (41% less at identical codes), an 8-cycle
-power-up from a set operating point instead of 20 cycles, one transient for
-both DC levels, one settling run for both OTAs, reltol 1e-3 for the power,
-reset, DC-step and offset runs, and device bypass (about a third less) in
-every whole-circuit deck but the settling one. The time step stays at
-0.5 ns, because 2 ns steps let the simulator flip the comparator latches
-(see `doc/failures.rst`), and the sine keeps reltol 3e-4, because 1e-3 took
-its SNDR from 64.5 to 58.4 dB. Not tried yet: fewer devices and time points
-in the clock generator (185 of the 763 transistors), comparators and DAC
-decoders.
+The sign-off run took 5.85 core-hours and CI's wall time was 77 minutes,
+set by the sine. The model's runs take about 25 s each in all (netlist
+reading, Icarus and the spectrum besides the 7 s of ngspice), and the
+logic flow about 4 minutes. The runs before this one took 4.23 and
+4.83 core-hours without the model, its fault and the flow. Against the
+run of 4.83 core-hours the DC-step and offset runs took 33% and 23% more
+CPU for the same records, the sine and power runs 7% and 9% more, and the
+settling runs 9% less. Their netlists and decks are unchanged (the
+DC-step's model part runs in its post step), so we put this down to more
+simulations sharing the machine. All three targets are still missed and stand in
+`signoff/pending`. Measured on the way: KLU (41% less at identical codes),
+an 8-cycle power-up from a set operating point instead of 20 cycles, one
+transient for both DC levels, one settling run for both OTAs, reltol 1e-3
+for the power, reset, DC-step and offset runs, and device bypass (about a
+third less) in every whole-circuit deck but the settling one. The time
+step stays at 0.5 ns, because 2 ns steps, which would save 37 to 45%, let
+the simulator flip the comparator latches, also with the two strobe
+timings tried to prevent it (`doc/failures.rst`). Not tried yet: fewer
+devices and time points in the clock generator (185 of the 763
+transistors), comparators and DAC decoders.
 
 ## Using it
 
@@ -184,7 +203,7 @@ listed in `signoff/pending` with its reason.
 
 | command | what it does |
 |---|---|
-| `make test` | the tests of the measurement code (`meas/`) |
+| `make test` | the tests of the measurement code (`meas/`) and of the model's driver (`model/`) |
 | `make layout` | draws `ota1` and `caparray` into `build/layout/` |
 | `make spectrum` | the model at the typical corner, block simulations included, a -6 dBFS sine in both modes: SNDR and spectra (about a minute) |
 | `make spectrum-transistors` | the whole circuit in transistors at the typical corner with the same sine, 512 samples (about an hour) |
@@ -192,7 +211,8 @@ listed in `signoff/pending` with its reason.
 | `make signoff` | `signoff run signoff/mash.toml`, every row at every corner (needs `make layout`) |
 | `make crossed` | each block's shortest bench at the crossed corners, outside CI |
 
-`.ci/run` installs Tcl and tcllib where they are missing, runs `make test`
-and `make layout`, then `signoff run` on every configuration in `signoff/`
-(`caparray`, `mash`, `ota1`), prints the CPU of each bench, the pending
-list and the wall time, and ends with a line `N passed, N failed`.
+`.ci/run` installs Tcl and tcllib where they are missing, checks for the
+other tools, runs `make test` and `make layout`, then `signoff run` on
+every configuration in `signoff/` (`caparray`, `mash`, `ota1`), prints the
+CPU of each bench, the pending list and the wall time, and ends with a line
+`N passed, N failed`.

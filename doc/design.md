@@ -129,24 +129,18 @@ and `offset`. A DC reading averages that error over more than a hundred
 samples. On the extracted core at ss_hot the DC step read -0.034% at 1e-3
 against -0.003% at 3e-4. The sine keeps 3e-4.
 
-The DC-step, offset, settling and reset decks hold their time step to
-0.5 ns. With the 2 ns that the DC-step, offset, sine and power decks first
-allowed, one step could
-straddle the end of ph2, and the integrator then landed a comparator's SR
-latch in its other state, with the output 0.15 V above the supply. At the
-end of ph2 this opened the DAC switches together with the top plates; a few
-times it happened a nanosecond earlier and gave C_I1 a wrong DAC-1 level,
-which read as a gain error of +0.85% at ff_hot and -0.98% at ss_hot at
-reltol 1e-3. The 0.5 ns limit cost 4% more CPU on a 13-cycle run at
-ff_hot but 30% over the whole DC step at 3e-4, and in the whole DC step at
-ff_hot no latch changed its state with its strobe high afterwards. The DC
-benches win that CPU back with the looser tolerance. The power deck keeps
-2 ns, because 0.5 ns would force 800 points into every 400 ns economy
-cycle, and uses ngspice's default trtol of 7 instead, which made the
-flips rare but not absent (one in 48 fast-mode and four in 179 economy
-cycles, at the end of ph2) for an average and a DC reading with a wide limit. The sine still allows 2 ns with trtol = 12, because at
-0.5 ns its record alone ran for more than 100 minutes of CPU, so its
-figure may still carry such flips, which can only cost it SNDR. Every
+Every whole-circuit deck but the power deck holds its time step to 0.5 ns.
+With 2 ns, one step could straddle the end of ph2, and the integrator then
+landed a comparator's latch in its other state: at the end of ph2 this
+opened the DAC switches together with the top plates, and a few times a
+nanosecond earlier, which gave C_I1 a wrong DAC-1 level and read as a gain
+error of +0.85% at ff_hot and -0.98% at ss_hot at reltol 1e-3. The DC
+benches win some of that CPU back with the looser tolerance and device
+bypass. The power deck keeps 2 ns, because 0.5 ns would force 800 points
+into every 400 ns economy cycle, and uses ngspice's default trtol of 7,
+which made the flips rare but not absent, for an average and a DC reading
+with a wide limit. Two strobe timings that would have allowed 2 ns steps
+everywhere still let the latches flip (`doc/failures.rst`). Every
 transient deck uses KLU as its linear solver.
 
 ## First OTA
