@@ -79,7 +79,7 @@ Mismatch runs use eight fixed-seed samples at each corner they name.
 | gain error, -0.5 to +0.5 FS | -0.089% (-0.089 to +0.089%) | +-0.5% | ss_hot (ff_hot +0.089%) | extracted, 4 corners |
 | model minus transistors, DC step | -0.076% FS (-0.076 to -0.046) | +-0.3% FS | ff_hot | model and extracted, 4 corners |
 | input-referred offset | 4.03 mV (-1.68 to 4.03) | +-6 mV | tt, sample 3 of 6 | extracted |
-| peak SNDR, 0 dBFS | 71.9 dB fast, 72.6 dB economy | | tt | model, `make records` on fb408e9 |
+| peak SNDR over amplitude, up to 0 dBFS | 71.9 dB fast, 72.6 dB economy | | tt | model, `make records` on fb408e9 |
 | overload resets below full scale | none | | tt, 8 samples | model, `make records` on fb408e9 |
 
 ### Power
