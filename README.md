@@ -205,7 +205,7 @@ listed in `signoff/pending` with its reason.
 |---|---|
 | `make test` | the tests of the measurement code (`meas/`) and of the model's driver (`model/`) |
 | `make layout` | draws `ota1` and `caparray` into `build/layout/` |
-| `make spectrum` | the model at the typical corner, block simulations included, a -6 dBFS sine in both modes: SNDR and spectra (about a minute) |
+| `make spectrum` | the model at the typical corner, block simulations included, a -6 dBFS sine in both modes: SNDR and spectra (a few minutes) |
 | `make spectrum-transistors` | the whole circuit in transistors at the typical corner with the same sine, 512 samples (about an hour) |
 | `make records` | the model's long records at the typical corner, outside CI (`doc/records.rst`) |
 | `make signoff` | `signoff run signoff/mash.toml`, every row at every corner (needs `make layout`) |
