@@ -134,6 +134,18 @@ proc mash::dc_level {samples {settle 10} {words 8} {length 16}} {
     return [expr {$sum / $words}]
 }
 
+# Readings of a DC step record, its first half at one level and its second
+# at the other
+proc mash::step_levels {rows} {
+    if {[llength $rows] % 2 != 0} {
+        error "the step record holds [llength $rows] rows, not two equal halves"
+    }
+    set half [expr {[llength $rows] / 2}]
+    set low [mash::dc_level [mash::recombine [lrange $rows 0 [expr {$half - 1}]]]]
+    set high [mash::dc_level [mash::recombine [lrange $rows $half end]]]
+    return [list $low $high]
+}
+
 # Gain error in percent from the readings at two DC inputs (in FS)
 proc mash::gain_error_pct {low_input low_reading high_input high_reading} {
     if {$high_input == $low_input} {

@@ -95,13 +95,7 @@ set bench [lindex $argv 0]
 switch -- $bench {
     dcstep {
         # one record, its first half at -0.5 FS and its second at +0.5 FS
-        set rows [codes codes.txt]
-        set half [expr {[llength $rows] / 2}]
-        if {[llength $rows] % 2 != 0} {
-            error "the step record holds [llength $rows] rows, not two equal halves"
-        }
-        set low [mash::dc_level [mash::recombine [lrange $rows 0 [expr {$half - 1}]]]]
-        set high [mash::dc_level [mash::recombine [lrange $rows $half end]]]
+        lassign [mash::step_levels [codes codes.txt]] low high
         figure low_fs $low
         figure high_fs $high
         figure gain_error_pct [mash::gain_error_pct -0.5 $low 0.5 $high]

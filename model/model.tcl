@@ -55,12 +55,10 @@ proc model::parameters {caps figures mode {noise 1}} {
     foreach name {s1 fbp fbe fbo i1 x2 v2 da db h i2} {
         set c($name) [expr {1e-12 * [model::mean [dict get $caps ${name}p] [dict get $caps ${name}n]]}]
     }
-    set ratio(a1) [model::mean [expr {[dict get $caps s1p] / [dict get $caps i1p]}] [expr {[dict get $caps s1n] / [dict get $caps i1n]}]]
-    foreach {name cap} {c_fbp fbp c_fbe fbe c_fbo fbo} {
-        set ratio($name) [model::mean [expr {[dict get $caps ${cap}p] / [dict get $caps i1p]}] [expr {[dict get $caps ${cap}n] / [dict get $caps i1n]}]]
-    }
-    foreach {name cap} {b_x2 x2 b_v2 v2 b_dac2a da b_dac2b db h h} {
-        set ratio($name) [model::mean [expr {[dict get $caps ${cap}p] / [dict get $caps i2p]}] [expr {[dict get $caps ${cap}n] / [dict get $caps i2n]}]]
+    foreach {name cap integrator} {a1 s1 i1 c_fbp fbp i1 c_fbe fbe i1 c_fbo fbo i1
+                                   b_x2 x2 i2 b_v2 v2 i2 b_dac2a da i2 b_dac2b db i2 h h i2} {
+        set ratio($name) [model::mean [expr {[dict get $caps ${cap}p] / [dict get $caps ${integrator}p]}] \
+                                      [expr {[dict get $caps ${cap}n] / [dict get $caps ${integrator}n]}]]
     }
     set lines {}
     foreach name {a1 c_fbp c_fbe c_fbo b_x2 b_v2 b_dac2a b_dac2b h} {
@@ -226,10 +224,8 @@ proc model::dc_step {rows} {
     set parameters [model::parameters $caps $figures fast 0]
     set half [expr {[llength $rows] / 2}]
     set inputs [concat [lrepeat $half -0.5] [lrepeat $half 0.5]]
-    lassign [model::simulate $parameters fast $inputs step] model_rows resets
-    set low [mash::dc_level [mash::recombine [lrange $model_rows 0 [expr {$half - 1}]]]]
-    set high [mash::dc_level [mash::recombine [lrange $model_rows $half end]]]
-    return [list $low $high]
+    lassign [model::simulate $parameters fast $inputs step] model_rows
+    return [mash::step_levels $model_rows]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
@@ -240,12 +236,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         dcstep {
             # after the transistors' own reading of the same record
             set rows [mash::read_codes [file join [blocks::folder] codes.txt] [blocks::environment SIGNOFF_VDD]]
-            if {[llength $rows] % 2 != 0} {
-                error "the step record holds [llength $rows] rows, not two equal halves"
-            }
-            set half [expr {[llength $rows] / 2}]
-            set low [mash::dc_level [mash::recombine [lrange $rows 0 [expr {$half - 1}]]]]
-            set high [mash::dc_level [mash::recombine [lrange $rows $half end]]]
+            lassign [mash::step_levels $rows] low high
             lassign [model::dc_step $rows] model_low model_high
             model::print model_low_fs $model_low
             model::print model_high_fs $model_high

@@ -92,6 +92,25 @@ test sinc3-7 {too short a record fails} -body {
     mash::dc_level [lrepeat 150 0]
 } -returnCodes error -match glob -result {*needs 158 samples*}
 
+# Code rows whose y1 carries a bit stream and whose y2 stays at 0
+proc rows_of {bits} {
+    set rows {}
+    foreach bit $bits {
+        lappend rows [expr {$bit > 0 ? {1 1 1 1 0 0} : {0 0 1 1 0 0}}]
+    }
+    return $rows
+}
+
+test step-1 {a step record reads both halves, low half first} -body {
+    set rows [concat [rows_of [modulated -0.5 171]] [rows_of [modulated 0.25 171]]]
+    lassign [mash::step_levels $rows] low high
+    list [near $low -0.5 5e-4] [near $high 0.25 5e-4]
+} -result {1 1}
+
+test step-2 {an odd number of rows fails} -body {
+    mash::step_levels [rows_of [modulated 0.1 343]]
+} -returnCodes error -match glob -result {*not two equal halves*}
+
 test gain-1 {known gain error} -body {
     format %.4f [mash::gain_error_pct -0.5 -0.499 0.5 0.503]
 } -result 0.2000
