@@ -13,7 +13,7 @@ proc blocks::environment {name} {
     return $::env($name)
 }
 
-# The run folder: signoff's, or a folder of our own when tried by hand
+# The run folder that signoff gives the bench
 proc blocks::folder {} {
     return [blocks::environment SIGNOFF_DIR]
 }

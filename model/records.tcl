@@ -96,8 +96,7 @@ proc records::economy {caps figures} {
     foreach mode {fast economy} {
         set parameters [model::parameters $caps $figures $mode 0]
         lassign [model::simulate $parameters $mode [concat [lrepeat 171 -0.5] [lrepeat 171 0.5]] step_$mode] rows
-        set low [mash::dc_level [mash::recombine [lrange $rows 0 170]]]
-        set high [mash::dc_level [mash::recombine [lrange $rows 171 end]]]
+        lassign [mash::step_levels $rows] low high
         model::print step_low_${mode}_fs $low
         model::print step_high_${mode}_fs $high
         model::print gain_error_${mode}_pct [mash::gain_error_pct -0.5 $low 0.5 $high]
