@@ -70,6 +70,8 @@ module mash_model #(
     real target;
     integer y1;
     integer y2;
+    logic [1:0] bits1;
+    logic [3:0] bits2;
     integer half_a;
     integer half_b;
     logic odd = 1'b0;
@@ -132,7 +134,8 @@ module mash_model #(
     endfunction
 
     initial begin
-        {y1_0, y1_1, y2_0, y2_1, y2_2, y2_3} = 6'b010100;
+        // mid codes, y1 = 0 and y2 = 0, until the first decision
+        {y1_0, y1_1, y2_0, y2_1, y2_2, y2_3} = 6'b101100;
         if (PARAMS != "") load(PARAMS);
     end
 
@@ -144,19 +147,23 @@ module mash_model #(
 
         // quantiser 1: q1 = x + v1/a1, thresholds at -1/2 and +1/2
         q1 = u + adder1_v1 * v1;
-        y1_0 <= #20 (q1 > -0.5 + offset1_low);
-        y1_1 <= #20 (q1 > 0.5 + offset1_high);
-        y1 = (q1 > -0.5 + offset1_low) + (q1 > 0.5 + offset1_high) - 1;
+        bits1[0] = q1 > -0.5 + offset1_low;
+        bits1[1] = q1 > 0.5 + offset1_high;
+        y1 = bits1[0] + bits1[1] - 1;
 
         // quantiser 2: q2 = d (q1 - y1) + p v2 / a2, thresholds at
         // -3/2, -1/2, +1/2, +3/2
         q2 = adder2_x * (u - y1) + adder2_v1 * v1 + adder2_v2 * v2_sampled;
-        y2_0 <= #20 (q2 > -1.5 + offset2[0]);
-        y2_1 <= #20 (q2 > -0.5 + offset2[1]);
-        y2_2 <= #20 (q2 > 0.5 + offset2[2]);
-        y2_3 <= #20 (q2 > 1.5 + offset2[3]);
-        half_a = (q2 > -0.5 + offset2[1]) + (q2 > 0.5 + offset2[2]) - 1;
-        half_b = (q2 > -1.5 + offset2[0]) + (q2 > 1.5 + offset2[3]) - 1;
+        bits2[0] = q2 > -1.5 + offset2[0];
+        bits2[1] = q2 > -0.5 + offset2[1];
+        bits2[2] = q2 > 0.5 + offset2[2];
+        bits2[3] = q2 > 1.5 + offset2[3];
+        {y1_0, y1_1, y2_0, y2_1, y2_2, y2_3} <= #20 {bits1[0], bits1[1], bits2[0], bits2[1], bits2[2], bits2[3]};
+
+        // DAC 2 is two three-level halves: y2_1 and y2_2 drive one, y2_0
+        // and y2_3 the other
+        half_a = bits2[1] + bits2[2] - 1;
+        half_b = bits2[0] + bits2[3] - 1;
         y2 = half_a + half_b;
 
         // ph2, stage 2: v2[n+1] = p v2[n] + a2 (u2[n] - y2[n]), with
