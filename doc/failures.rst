@@ -505,6 +505,13 @@ A false operating point of the first gain fixture
    stepping options and a second instance did not help. The inductor-fed
    offset fixture found the right solution at all 32 runs, so OTA1's gain is
    now taken there (71.4 dB for that sample).
+An invalid code before the model's first decision
+   Until the first fall of ``clk`` the model's outputs stood at a pattern
+   with y2_0 low and y2_1 high, which no thermometer code has. Nothing read
+   it, because the testbenches and the logic take codes only after a fall,
+   but a bench that did would have decoded y2 = -1 from a broken code. The
+   outputs now start at the mid codes (y1 = 0, y2 = 0), and the model sets
+   each comparison once for both its output bit and its DAC level.
 Stale layouts in the working tree
    In the first model runs at the four corners OTA1's settling deck failed
    its operating-point check at every ss_cold run and read a residual of
