@@ -2,7 +2,7 @@
 
 CONFIG := signoff/mash.toml
 
-.PHONY: test spectrum spectrum-transistors records signoff layout layout-ota1 layout-caparray clean
+.PHONY: test spectrum spectrum-transistors records power-up signoff layout layout-ota1 layout-caparray clean
 
 # measurement code and its cases
 test:
@@ -27,6 +27,12 @@ records: layout
 	signoff sim model/records.toml overload --corner tt
 	signoff sim model/records.toml economy --corner tt
 	signoff sim model/records.toml dcsweep --corner tt --samples 8
+
+# the whole circuit from a dead supply at ss_cold, both modes side by side,
+# once and outside CI: cycles until the common modes and the codes recover.
+# Figures land in build/signoff/power_up.sim.power_up/spec/.
+power-up: layout
+	signoff sim bench/power_up.toml power_up --corner ss_cold --at eco=0,1
 
 signoff:
 	signoff run $(CONFIG)

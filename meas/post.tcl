@@ -87,6 +87,20 @@ proc remaining {times values end span} {
     return [expr {max(abs($first), abs($last))}]
 }
 
+# Index of the first sample from which every later one lies within tolerance
+# of final; 0 when none leaves the band
+proc settled_from {values final tolerance} {
+    set first 0
+    set index 0
+    foreach value $values {
+        incr index
+        if {abs($value - $final) > $tolerance} {
+            set first $index
+        }
+    }
+    return $first
+}
+
 proc figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
@@ -190,6 +204,59 @@ switch -- $bench {
         figure v2_cm_mv [expr {1e3 * [mash::worst $common]}]
         figure v2_ph2_residual_pct [expr {100.0 * $residual / $scale}]
     }
+    power_up {
+        # One row a cycle from the first rising clk edge with the supply in
+        # range, so a row's index counts the cycles since then.
+        set rows [codes codes.txt]
+        lassign [mash::read_waves [file join [environment SIGNOFF_DIR] common.txt] 6] \
+            times v1p v1n v2p v2n reference input
+        if {[llength $times] != [llength $rows]} {
+            error "[llength $rows] code rows against [llength $times] common-mode rows"
+        }
+
+        # common modes against their final values, the mean of the last 20
+        # rows; the loop's codes ripple the common modes by a few mV a
+        # cycle, so the record must end with no drift between the means of
+        # its last two 10-row halves
+        set wait 0
+        foreach name {v1 v2} {
+            set common {}
+            foreach p [set ${name}p] n [set ${name}n] r $reference {
+                lappend common [expr {($p + $n) / 2.0 - $r}]
+            }
+            set before [expr {[tcl::mathop::+ {*}[lrange $common end-19 end-10]] / 10.0}]
+            set after [expr {[tcl::mathop::+ {*}[lrange $common end-9 end]] / 10.0}]
+            set final [expr {($before + $after) / 2.0}]
+            if {abs($after - $before) > 0.005} {
+                error "$name's common mode still drifts by [format %.1f [expr {1e3 * ($after - $before)}]] mV between the last two 10-cycle means"
+            }
+            set cycles [settled_from $common $final 0.05]
+            figure ${name}_cm_final_mv [expr {1e3 * $final}]
+            figure ${name}_cm_cycles $cycles
+            set wait [expr {max($wait, $cycles)}]
+        }
+
+        # codes: a word of an ideal sinc3 of length 16 ends on every cycle;
+        # tracking starts after the last one that lies over 1% FS from the
+        # input. y starts on row 1, because recombination needs y2 of the row
+        # before.
+        set y [mash::recombine $rows]
+        set span [llength [mash::sinc3_taps 16]]
+        set level [lindex $input end]
+        set track $span
+        for {set end [expr {$span - 1}]} {$end < [llength $y]} {incr end} {
+            set word [lindex [mash::sinc3 [lrange $y [expr {$end - $span + 1}] $end]] 0]
+            if {abs($word - $level) > 0.01} {
+                set track [expr {$end + 2}]
+            }
+        }
+        if {$track > [llength $y]} {
+            error "the codes still miss the input by over 1% FS at the end of the record"
+        }
+        figure level_fs $word
+        figure track_cycles $track
+        figure wait_cycles [expr {max($wait, $track)}]
+    }
     capratio {
         # capacitances in pF from charge transfer, as the deck wrote them
         set caps [mash::read_caps [file join [environment SIGNOFF_DIR] caps.txt]]
@@ -212,6 +279,6 @@ switch -- $bench {
         figure x2_i2_error_pct [mash::ratio_error $caps x2 i2 0.75]
     }
     default {
-        error "usage: post.tcl dcstep|sine|offset|economy|ota1_settle|capratio"
+        error "usage: post.tcl dcstep|sine|offset|economy|ota1_settle|power_up|capratio"
     }
 }

@@ -323,5 +323,93 @@ test post-11 {capratio fails without its record} -body {
     post_run $folder capratio
 } -cleanup {file delete -force $folder} -returnCodes error -match glob -result {*no capacitance file*}
 
+# A power-up record: y1 = y2 = 0 for the first `bad` rows, then a first-order
+# modulator of 0.25 FS, whose words read 0.25 exactly; the common modes of v1
+# and v2 sit 0.2 and 0.8 V low before rows cm1 and cm2 and at +0 and +10 mV
+# after them; `drift` volts are added to v2 over the last 20 rows.
+proc write_power_up {folder count bad cm1 cm2 {drift 0.0}} {
+    set handle [open [file join $folder codes.txt] w]
+    set state 0.0
+    for {set n 0} {$n < $count} {incr n} {
+        if {$n < $bad} {
+            set bits {1 0}
+        } else {
+            if {$state >= 0.5} {
+                set bits {1 1}
+                set y 1
+            } else {
+                set bits {1 0}
+                set y 0
+            }
+            set state [expr {$state + 0.25 - $y}]
+        }
+        set row {}
+        foreach bit [concat $bits {1 1 0 0}] {
+            lappend row [expr {$n * 1e-7}] [expr {$bit * 1.8}]
+        }
+        puts $handle [join $row " "]
+    }
+    close $handle
+    set handle [open [file join $folder common.txt] w]
+    for {set n 0} {$n < $count} {incr n} {
+        set v1 [expr {$n < $cm1 ? 0.7 : 0.9}]
+        set v2 [expr {$n < $cm2 ? 0.1 : 0.91}]
+        if {$n >= $count - 20} {
+            set v2 [expr {$v2 + $drift * ($n - $count + 20) / 19.0}]
+        }
+        set row {}
+        foreach value [list $v1 $v1 $v2 $v2 0.9 0.25] {
+            lappend row [expr {$n * 1e-7}] $value
+        }
+        puts $handle [join $row " "]
+    }
+    close $handle
+}
+
+proc power_up_figures {folder} {
+    set output [post_run $folder power_up]
+    set figures {}
+    foreach name {v1_cm_cycles v2_cm_cycles v2_cm_final_mv track_cycles wait_cycles level_fs} {
+        lappend figures [format %.4g [figure_of $output $name]]
+    }
+    return $figures
+}
+
+test post-12 {power_up counts the cycles until each common mode is within 50 mV of its final value} -body {
+    set folder [run_folder]
+    write_power_up $folder 200 0 37 61
+    power_up_figures $folder
+} -cleanup {file delete -force $folder} -result {37 61 10 46 61 0.25}
+
+test post-12b {power_up: codes that stay wrong 40 rows longer track 40 cycles later} -body {
+    set folder [run_folder]
+    write_power_up $folder 200 40 0 0
+    set early [figure_of [post_run $folder power_up] track_cycles]
+    write_power_up $folder 200 80 0 0
+    set late [figure_of [post_run $folder power_up] track_cycles]
+    list [expr {$early > 41 && $early <= 40 + 46}] [expr {$late - $early}]
+} -cleanup {file delete -force $folder} -result {1 40}
+
+test post-12c {power_up fails when the codes never track} -body {
+    set folder [run_folder]
+    write_power_up $folder 200 190 0 0
+    post_run $folder power_up
+} -cleanup {file delete -force $folder} -returnCodes error -match glob -result {*still miss the input*}
+
+test post-12d {power_up fails when a common mode still moves at the end} -body {
+    set folder [run_folder]
+    write_power_up $folder 200 0 0 0 0.02
+    post_run $folder power_up
+} -cleanup {file delete -force $folder} -returnCodes error -match glob -result {*v2's common mode still drifts by 10.5 mV*}
+
+test post-12e {power_up fails when the two records differ in length} -body {
+    set folder [run_folder]
+    write_power_up $folder 200 0 0 0
+    set handle [open [file join $folder codes.txt] a]
+    puts $handle [join [lrepeat 12 0] " "]
+    close $handle
+    post_run $folder power_up
+} -cleanup {file delete -force $folder} -returnCodes error -match glob -result {*201 code rows against 200*}
+
 cleanupTests
 file delete -force $scratch
