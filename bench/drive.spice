@@ -44,7 +44,8 @@ xdut vdd vss inp inn vrefp vrefn vcm clk eco rst y1_0 y1_1 y2_0 y2_1 y2_2 y2_3 m
 * leaves their control nodes floating and the outputs near a rail, and from
 * there they took 15 to 20 cycles to converge. Starting the operating point
 * at the typical steady state brings that down to about 3 cycles at every
-* corner. Start-up from a dead supply is the bias_start bench's job.
+* corner. bias_start shows the bias cell's start from a dead supply, and
+* power_up (outside CI) the whole circuit's.
 .ic v(xdut.xota1.cmfb)=0.8 v(xdut.xota2.cmfb)=0.78
 .ic v(xdut.v1p)={vcm} v(xdut.v1n)={vcm} v(xdut.v2p)={vcm} v(xdut.v2n)={vcm}
 .ic v(xdut.sp)={vcm} v(xdut.sn)={vcm} v(xdut.s2p)=0.5 v(xdut.s2n)=0.5

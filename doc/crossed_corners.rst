@@ -246,9 +246,19 @@ switches and the ``vcmi`` buffer still meet their rows (``vcmi_stability``
 58.8 deg at sf_cold, ``switch_ron`` 281 ohm at fs_hot, ``bias_startup``
 0 us everywhere). OTA1's margins hold (70.7 deg differential at
 ss_cold_rc_low in economy mode, 89.5 deg common mode), but its gain in fast
-mode is under 60 dB at three crossings: 58.9 dB at fs_hot and 59.9 dB at
-ff_hot_low_supply and ff_hot_low_supply_rc_high (62.0 dB at worst at the
-locked corners, extracted). This is listed as ``crossed_ota1_gain``.
+mode is under 60 dB at three crossings. ``ota1_ac`` feeds the OTA an ideal
+20 uA reference and servoes its output common mode to vcm; so run, on the
+schematic, it read 58.9 dB at fs_hot and 59.9 dB at ff_hot_low_supply_rc_high.
+At ff_hot_low_supply the figure is 57.2 dB, from the extracted OTA fed by the
+``bias`` cell, which gives it 22.9 uA there: a copy of ``ota1_ac`` whose three
+ideal references were replaced by a ``bias`` cell each (second output into
+the diode load of ``bias_start``, ``vcmi`` into 20 pF), fast mode, output
+common mode still servoed to vcm, run with ``signoff sim`` on the circuits
+of commit d5ad77b. The unchanged deck on the same extracted OTA read
+60.2 dB there. The switched-capacitor CMFB's own equilibrium, which
+leaves the output common mode above vcm, was not run. The locked corners
+read 62.0 dB at worst (ss_hot, extracted, ideal reference). This is listed
+as ``crossed_ota1_gain``.
 
 The settling run:
 

@@ -321,8 +321,8 @@ Review of the changed plan
        summing nodes' by 18 mV a cycle, so ``v2_common_mode`` does not catch
        it; no row holds it yet.
 
-Found while building the model
-------------------------------
+Found while building the model, and later
+------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -360,3 +360,9 @@ Found while building the model
      - None in the circuit. The model takes the pessimistic figure, which
        costs well under 0.7 dB.
      - ``ota2_ph1_settling`` in the whole circuit, the SNDR rows.
+   * - E4
+     - The plan shows only the bias cell's start-up. From a dead supply the
+       CMFB needs 134 cycles at ss_cold before the codes are right.
+     - medium
+     - A wait before ``reset_n`` rises, in the README and datasheet.
+     - ``power_up``, outside CI.

@@ -181,8 +181,17 @@ NMOS-input OTA1 under 60 dB at crossed corners (open)
    (``ota1_ac``, commit b457324) read 58.9 dB at fs_hot and 59.9 dB at
    both fast, hot, 1.62 V crossings in fast mode, where the previous PMOS-input
    OTA read 61.5 dB at worst. All three misses are at 125 C with a 1.62 V
-   supply, and their cause is not shown yet. Not attempted; the case stands in
-   ``signoff/pending`` as ``crossed_ota1_gain``.
+   supply. Not attempted; the case stands in ``signoff/pending`` as
+   ``crossed_ota1_gain``.
+
+OTA1's crossed gain listed with an ideal reference
+   The 59.9 dB listed at ff_hot_low_supply came from ``ota1_ac``, which feeds
+   the OTA an ideal 20 uA. The ``bias`` cell gives it 22.9 uA there, and
+   fed by the cell the extracted OTA reads 57.2 dB against 60.2 dB with the
+   ideal source (commit d5ad77b, fast mode, output common mode servoed to
+   vcm in both). Which devices lose the gain at the higher current was not
+   read. The pending list, the datasheet and the crossed-corner record now
+   give the 57.2 dB with its conditions.
 
 Comparator and clock generator
 ------------------------------
@@ -438,6 +447,17 @@ Strobes ended early, to allow 2 ns steps
    reverted, and every whole-circuit deck keeps 0.5 ns. Untried: latches
    isolated from the decoders' kick at the end of ph2, and bench-only
    breakpoints that force short steps around the end of ph2.
+
+No wait given after power-up
+   The documents gave 15 to 20 cycles for the common modes to recover, read
+   from ngspice's operating point, and every whole-circuit bench starts from
+   a set operating point, so none started from a dead supply and no wait
+   before ``reset_n`` was given. From a dead supply at ss_cold (``power_up``,
+   commit ebda6e4) the switched-capacitor CMFB brings v2's common mode within
+   50 mV of its final value only at cycle 134 in fast mode, and sinc3 words
+   miss the input by over 1% FS until cycle 132, while ``over_range`` flags
+   only the words near a reset. The README, the datasheet and the design
+   note now ask for 134 cycles of ``clk`` with ``reset_n`` low.
 
 Device bypass
    By default ngspice evaluates every transistor at every Newton iteration.

@@ -78,6 +78,14 @@ After reset `word` and `word_valid` are 0, `over_range` is 0 and
 `modulator_reset` is 1. The first code is registered on the third rising
 edge after `reset_n` rises.
 
+After `vdd` is in range, hold `reset_n` low for at least 134 cycles of a
+running `clk`. The OTAs' switched-capacitor CMFB needs them to bring the
+common modes back from power-up, and words before that are wrong and not
+flagged by `over_range`. The figure is the fast mode's from the `power_up`
+bench at ss_cold (`make power-up` on commit ebda6e4, extracted core;
+economy mode needed 113 cycles); no other corner was run
+(`doc/design.md`, Reset and power-up).
+
 ## Results
 
 The figures below come from one clean-clone CI run of commit 7e9df61
@@ -148,9 +156,10 @@ in any transistor run. Outside CI, the crossed corners (`make crossed`,
 schematic netlists) find OTA1's gain under 60 dB at three hot, 1.62 V
 crossings and OTA2's phase-1 residual over 0.1% at five crossings; both are
 listed in `signoff/pending` and described in `doc/crossed_corners.rst`.
-The model's long records (`make records` on commit fb408e9) found no
-overload reset below full scale and a peak SNDR of 71.9 dB in fast mode
-(`doc/records.rst`).
+OTA1's lowest figure, 57.2 dB at ff_hot_low_supply, is read on the
+extracted OTA fed by the `bias` cell. The model's long records (`make
+records` on commit fb408e9) found no overload reset below full scale and a
+peak SNDR of 71.9 dB in fast mode (`doc/records.rst`).
 
 ### Cost
 
@@ -210,6 +219,7 @@ listed in `signoff/pending` with its reason.
 | `make records` | the model's long records at the typical corner, outside CI (`doc/records.rst`) |
 | `make signoff` | `signoff run signoff/mash.toml`, every row at every corner (needs `make layout`) |
 | `make crossed` | each block's shortest bench at the crossed corners, outside CI |
+| `make power-up` | the whole circuit from a dead supply at ss_cold in both modes, outside CI (about 17 minutes) |
 
 `.ci/run` installs Tcl and tcllib where they are missing, checks for the
 other tools, runs `make test` and `make layout`, then `signoff run` on

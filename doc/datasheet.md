@@ -51,6 +51,15 @@ SystemVerilog.
 | `word_valid` | out | 1 | one cycle after each word |
 | `over_range` | out | 1 | word beyond +-1 FS, or disturbed by a reset |
 
+After `vdd` is in range, hold `reset_n` low for at least 134 cycles of a
+running `clk`. The OTAs' switched-capacitor CMFB needs them to bring the
+common modes back from power-up, and words before that are wrong and not
+flagged by `over_range`. The figure is the fast mode's at ss_cold, from the
+extracted whole circuit started from a dead supply (`make power-up` on
+commit ebda6e4, `rst` released 3 cycles after the supply was in range);
+economy mode needed 113 cycles there. No other corner was run, nor the
+recovery with `rst` held high by the logic's reset.
+
 ## Performance
 
 Every figure below comes from one clean-clone CI run of commit 7e9df61
@@ -145,11 +154,14 @@ four times the slack.
 
 These items are open and listed in `signoff/pending`:
 
-- The crossed corners, run once outside CI on the schematic core
-  (`doc/crossed_corners.rst`): OTA1's gain in fast mode is 58.9 dB at
-  fs_hot and 59.9 dB at the two fast, hot, 1.62 V crossings, and OTA2's
-  phase-1 residual misses 0.1% at five crossings (0.546% at worst), with
-  v2's common mode 74 and 60 mV from vcm at two of them.
+- The crossed corners, run once outside CI (`doc/crossed_corners.rst`):
+  OTA1's gain in fast mode is 57.2 dB at ff_hot_low_supply (ff, 1.62 V,
+  125 C), from the extracted OTA fed by the `bias` cell (22.9 uA) with its
+  output common mode servoed to vcm, and, on the schematic with an ideal
+  20 uA reference, 58.9 dB at fs_hot and 59.9 dB at
+  ff_hot_low_supply_rc_high. OTA2's phase-1 residual misses 0.1% at five
+  crossings (0.546% at worst, schematic core), with v2's common mode 74 and
+  60 mV from vcm at two of them.
 - No row catches a wrong end-of-ph2 order of the C_v2 and C_h switches
   (finding D5 of the design review); the order was checked in the
   waveforms.

@@ -108,14 +108,34 @@ DAC switch moves. DAC 2 is two such three-level halves, (y2_1, y2_2) and
 `rst` shorts the two summing nodes of each integrator together and the two
 outputs together, so each integrating capacitor keeps its common-mode
 charge (none for C_I1, vcm - vcmi for C_I2). The
-switched-capacitor CMFB of the OTAs has no DC path, so ngspice's operating
-point leaves the control nodes floating and the outputs near a rail; from
-there the common modes took 15 to 20 cycles. The benches start the
-operating point at the typical steady state (an `.ic` on the CMFB control
-nodes, the OTA outputs and the summing nodes), which brings that down to
-about three cycles at every corner, hold `rst` for the first 8 cycles and
-start their records after that. Start-up from a dead supply is shown by
-`bias_start` on a 10 us and a 1 ms ramp.
+switched-capacitor CMFB of the OTAs has no DC path: its sensing capacitors
+start with whatever charge they hold, and each refresh corrects a part of
+it, so the common modes come back only while `clk` runs. ngspice's
+operating point leaves the control nodes floating and the outputs near a
+rail, and from there the common modes took 15 to 20 cycles. The sign-off
+benches therefore start the operating point at the typical steady state (an
+`.ic` on the CMFB control nodes, the OTA outputs and the summing nodes),
+which brings that down to about three cycles at every corner, hold `rst`
+for the first 8 cycles and start their records after that. `bias_start`
+shows the start-up of the bias cell alone, on a 10 us and a 1 ms ramp.
+
+From a dead supply the whole circuit takes far longer. `power_up` (`make
+power-up`, outside CI, run on commit ebda6e4 at ss_cold with the extracted
+core) ramps the supply, the references and a 0.25 FS DC input from 0 V in
+0.2 us with no initial condition, runs `clk` from the start and releases
+`rst` 3 cycles after the supply is in range. In fast mode v2's common mode
+lies more than 0.7 V below vcm (near ground) from cycle 6 to 70, and as it
+comes up v1's falls as far from cycle 65 to 85. v1's common mode stays
+within 50 mV of its final value from cycle 105, v2's from cycle 134, and
+every sinc3 word (length 16) lies within 1% FS of the input from cycle
+132. In economy mode
+the same counts are 102, 113 and 108 cycles. After `vdd` is in range, hold
+`reset_n` low for at least 134 cycles of a running `clk`. The OTAs'
+switched-capacitor CMFB needs them to bring the common modes back from
+power-up, and words before that are wrong and not flagged by `over_range`.
+Only ss_cold was run, and the run releases `rst` after 3 cycles, whereas
+the logic holds `rst` high while `reset_n` is low; the recovery with `rst`
+held was not run.
 
 ## Simulation accuracy
 
