@@ -157,7 +157,7 @@ schematic netlists) find OTA1's gain under 60 dB at three hot, 1.62 V
 crossings and OTA2's phase-1 residual over 0.1% at five crossings; both are
 listed in `signoff/pending` and described in `doc/crossed_corners.rst`.
 OTA1's lowest figure, 57.2 dB at ff_hot_low_supply, is read on the
-extracted OTA fed by the `bias` cell. The model's long records (`make
+extracted OTA fed by the `bias` cell (commit d5ad77b). The model's long records (`make
 records` on commit fb408e9) found no overload reset below full scale and a
 peak SNDR of 71.9 dB in fast mode (`doc/records.rst`).
 

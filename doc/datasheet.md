@@ -157,8 +157,8 @@ These items are open and listed in `signoff/pending`:
 - The crossed corners, run once outside CI (`doc/crossed_corners.rst`):
   OTA1's gain in fast mode is 57.2 dB at ff_hot_low_supply (ff, 1.62 V,
   125 C), from the extracted OTA fed by the `bias` cell (22.9 uA) with its
-  output common mode servoed to vcm, and, on the schematic with an ideal
-  20 uA reference, 58.9 dB at fs_hot and 59.9 dB at
+  output common mode servoed to vcm (commit d5ad77b), and, on the schematic
+  with an ideal 20 uA reference, 58.9 dB at fs_hot and 59.9 dB at
   ff_hot_low_supply_rc_high. OTA2's phase-1 residual misses 0.1% at five
   crossings (0.546% at worst, schematic core), with v2's common mode 74 and
   60 mV from vcm at two of them.
