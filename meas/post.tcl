@@ -242,6 +242,9 @@ switch -- $bench {
         # before.
         set y [mash::recombine $rows]
         set span [llength [mash::sinc3_taps 16]]
+        if {[llength $y] < $span} {
+            error "the record holds [llength $y] samples, fewer than one sinc3 word's $span"
+        }
         set level [lindex $input end]
         set track $span
         for {set end [expr {$span - 1}]} {$end < [llength $y]} {incr end} {
