@@ -150,7 +150,8 @@ netlist and the drawing (the model's `sndr_fast` fell to 43.2 dB), a C_s1
 unit drawn over a dummy (LVS of `caparray`), and the logic's y2 difference
 taken against the wrong delay (8939 mismatches in `logic_tb`). The drawn
 cells pass their own configurations (DRC, LVS, extraction and their locked
-row). Not run: mismatch in the `ota1` configuration (its note says so), the
+row). OTA2 and the comparator are not drawn yet, so the configurations that
+their locked limits are for do not exist (`signoff/pending`). Not run: mismatch in the `ota1` configuration (its note says so), the
 DC-step, offset, sine and power benches at the crossed corners, and noise
 in any transistor run. Outside CI, the crossed corners (`make crossed`,
 schematic netlists) find OTA1's gain under 60 dB at three hot, 1.62 V
