@@ -88,10 +88,11 @@ economy mode needed 113 cycles); no other corner was run
 
 ## Results
 
-The figures below come from one clean-clone CI run of commit 7e9df61
-(`.ci/run` with an empty HOME on an 8-core machine: 78 passed, 0 failed,
-77 minutes), which ran `signoff run` on `caparray`, `mash` and `ota1`. All
-three end SIGNOFF PASS. The whole-circuit benches simulate the extracted
+The figures below come from one clean-clone CI run of commit bc3f001
+(`.ci/run` with an empty HOME on an 8-core machine: 85 passed, 0 failed,
+35 minutes), which ran `signoff run` on `caparray`, `mash` and `ota1`. All
+three end SIGNOFF PASS. Every figure in the tables equals that of the
+earlier CI run of 7e9df61, whose circuits and benches were the same. The whole-circuit benches simulate the extracted
 core (`ota1` and `caparray` from their layouts, with parasitic capacitance)
 and every other block from its schematic netlist with junction areas and
 estimated wire loads. The model's rows come from the behavioural model,
@@ -171,26 +172,24 @@ sign-off run:
 
 | bench | runs | cycles a run | CPU | per run |
 |---|---|---|---|---|
-| dcstep | 4 | 350 | 7425 s | 1856 s |
-| offset | 6 | 179 | 5559 s | 927 s |
-| sine | 1 | 553 | 4047 s | 4047 s |
-| power | 1 | 48 fast, 179 economy | 2084 s | 2084 s |
-| ota1_settle | 4 | 34 | 1181 s | 295 s |
-| reset_release | 1 | 60 | 265 s | 265 s |
-| model, and its planted fault | 33 and 32 | | 229 s and 194 s | about 7 s |
-| every other bench, in all three configurations | | | 71 s | under 5 s |
+| dcstep | 4 | 350 | 2751 s | 688 s |
+| offset | 6 | 179 | 2049 s | 342 s |
+| sine | 1 | 553 | 1766 s | 1766 s |
+| power | 1 | 48 fast, 179 economy | 1059 s | 1059 s |
+| ota1_settle | 4 | 34 | 597 s | 149 s |
+| reset_release | 1 | 60 | 124 s | 124 s |
+| model, and its planted fault | 33 and 32 | | 143 s and 131 s | about 4 s |
+| every other bench, in all three configurations | | | 51 s | under 5 s |
 
-The sign-off run took 5.85 core-hours and CI's wall time was 77 minutes,
-set by the sine. The model's runs take about 25 s each in all (netlist
-reading, Icarus and the spectrum besides the 7 s of ngspice), and the
-logic flow about 4 minutes. The runs before this one took 4.23 and
-4.83 core-hours without the model, its fault and the flow. Against the
-run of 4.83 core-hours the DC-step and offset runs took 33% and 23% more
-CPU for the same records, the sine and power runs 7% and 9% more, and the
-settling runs 9% less. Their netlists and decks are unchanged (the
-DC-step's model part runs in its post step), so we put this down to more
-simulations sharing the machine. All three targets are still missed and stand in
-`signoff/pending`. Measured on the way: KLU (41% less at identical codes),
+The sign-off run took 2.41 core-hours and CI's wall time was 35 minutes,
+set by the sine's 29.4 minutes. The logic flow takes about 4 minutes. The
+same circuits and benches took 2.75 core-hours, with a 35-minute sine and
+42 minutes of CI, in the clean-clone run of a8e1ff7, and 5.85 core-hours,
+a 67-minute sine and 77 minutes in that of 7e9df61, all on 8-core machines,
+so the CPU seconds of one deck vary by up to 2.4 times from run to run.
+The bc3f001 run meets all three targets, but the sine meets its 30 minutes
+by 34 s in that run and missed them in the two others, so the
+budget still stands in `signoff/pending`. Measured on the way: KLU (41% less at identical codes),
 an 8-cycle power-up from a set operating point instead of 20 cycles, one
 transient for both DC levels, one settling run for both OTAs, reltol 1e-3
 for the power, reset, DC-step and offset runs, and device bypass (about a

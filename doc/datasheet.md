@@ -62,9 +62,10 @@ recovery with `rst` held high by the logic's reset.
 
 ## Performance
 
-Every figure below comes from one clean-clone CI run of commit 7e9df61
+Every figure below comes from one clean-clone CI run of commit bc3f001
 (`signoff run signoff/mash.toml`, with the drawn cells' own
-configurations), unless it names another run. "Extracted" means the whole
+configurations), unless it names another run; the CI run of 7e9df61, on the
+same circuits and benches, gave the same figures. "Extracted" means the whole
 circuit or the block with `ota1` and `caparray` simulated from their
 layouts with parasitic capacitance and the other blocks from their
 schematics with estimated wire loads. "Model" means the behavioural model
@@ -165,9 +166,11 @@ These items are open and listed in `signoff/pending`:
 - No row catches a wrong end-of-ph2 order of the C_v2 and C_h switches
   (finding D5 of the design review); the order was checked in the
   waveforms.
-- The verification budget of 3 core-hours is not met: this sign-off run
-  took 5.85 core-hours of ngspice analysis and 77 minutes on eight cores,
-  the sine alone 67 minutes.
+- The verification budget is not met with margin: this sign-off run took
+  2.41 core-hours of ngspice analysis and 35 minutes on eight cores, the
+  sine 29.4 minutes against 30, but the same circuits took 2.75 core-hours
+  with a 35-minute sine in the run of a8e1ff7 and 5.85 with a 67-minute
+  sine in that of 7e9df61.
 
 Not run: the DC-step, offset, sine and power benches at the crossed
 corners, mismatch in the drawn OTA's own configuration, and noise in the
