@@ -179,8 +179,8 @@ SNDR figures that include it are estimates.
 
 ## Plots
 
-The plots are made by `doc/plots.tcl` from the outputs of the sign-off run
-and of `make records` named above.
+The plots are made by `doc/plots.tcl` from the outputs of the CI run of
+7e9df61 and of `make records` named above.
 
 ![Transistor spectrum](spectrum_transistors.png)
 
